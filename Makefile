@@ -6,23 +6,30 @@ SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/tinyshunt.toml
+BLOCK_CONFIGS := $(filter-out signoff/%.limits.toml $(CONFIG),$(wildcard signoff/*.toml))
 
 LEAVES   := bias input_switch fdccii gain_res subtractor trim_dac comparator
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim tools sim test signoff model-test yield crossings logic flow clean
+DRAWN    := $(filter-out lib,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
-all: netlists cosim
+.PHONY: all netlists layout cosim tools sim test signoff model-test yield crossings logic flow clean
+
+all: netlists layout cosim
 
 # ----------------------------------------------------------------------------
 # tool check
 # ----------------------------------------------------------------------------
 tools:
-	@for tool in xschem ngspice verilator iverilog vvp yosys openroad signoff; do \
+	@for tool in xschem magic netgen ngspice verilator iverilog vvp yosys openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
-	@test -f $(XSCHEMRC) || { echo "missing kit file: $(XSCHEMRC)" >&2; exit 1; }
+	@for file in $(XSCHEMRC) $(MAGICRC); do \
+	  test -f $$file || { echo "missing kit file: $$file" >&2; exit 1; }; \
+	done
 
 # ----------------------------------------------------------------------------
 # xschem netlists of the leaf cells
@@ -35,6 +42,19 @@ build/netlist/%.spice: cells/%.sch | tools
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >build/netlist/$*.log 2>&1 \
 	  || { cat build/netlist/$*.log; echo "xschem failed on $<" >&2; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# layouts of the drawn cells
+# ----------------------------------------------------------------------------
+# Each script runs in an empty folder, because a .mag left beside it would be
+# loaded in place of a generated device and leave the GDS empty.
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl $(wildcard layout/lib.tcl) build/netlist/%.spice | tools
+	@rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl >magic.log 2>&1 \
+	  || { cat build/layout/$*/magic.log; echo "magic failed on layout/$*.tcl" >&2; exit 1; }
+	@test -s $@ || { cat build/layout/$*/magic.log; echo "magic left no $@" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # calibration logic as a d_cosim library
@@ -79,8 +99,15 @@ CORNER ?= tt
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Each drawn block's own configuration first, the whole amplifier last, so
+# that the log ends with the verdict of the whole.
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; \
+	for config in $(BLOCK_CONFIGS) $(CONFIG); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # model tests and records
