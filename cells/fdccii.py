@@ -71,16 +71,8 @@ def side(s, y, sense, x, z, cross):
     return dev
 
 
-LOADS = [
-    ("C6", "capa", 10, "xp vss", "wire load estimate"),
-    ("C7", "capa", 10, "xn vss", "wire load estimate"),
-    ("C8", "capa", 10, "zp vss", "wire load estimate"),
-    ("C9", "capa", 10, "zn vss", "wire load estimate"),
-]
-
 GROUPS = [
     ("Bias", 0, -1700, BIAS),
-    ("Wire loads", 2100, -1700, LOADS),
     ("Follower for yp", 0, -300, side("p", "yp", "sp", "xp", "zp", "xn")),
     ("Follower for yn", 0, 1200, side("n", "yn", "sn", "xn", "zn", "xp")),
 ]
@@ -100,7 +92,6 @@ SYM = {
     "pfet_01v8": ("pfet", "sky130_fd_pr/pfet_01v8.sym"),
     "pfet_01v8_lvt": ("pfet", "sky130_fd_pr/pfet_01v8_lvt.sym"),
     "cap_mim_m3_1": ("cap", "sky130_fd_pr/cap_mim_m3_1.sym"),
-    "capa": ("cap", "devices/capa.sym"),
 }
 
 lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
@@ -130,10 +121,7 @@ for group in GROUPS:
         y = gy + 300 * (col // 6)
         name, model, geom, nets, note = dev
         kind, symbol = SYM[model]
-        if model == "capa":
-            lines.append("C {%s} %d %d 0 0 {name=%s m=1 value=%gf}" % (symbol, x, y, name, geom))
-            order = ["c0", "c1"]
-        elif kind == "cap":
+        if kind == "cap":
             w, l = geom
             lines.append("C {%s} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%g L=%g MF=1 spiceprefix=X}" % (symbol, x, y, name, w, l))
             order = ["c0", "c1"]

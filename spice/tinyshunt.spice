@@ -28,6 +28,13 @@ xtrim   vdd vss zp zn trim5 trim4 trim3 trim2 trim1 trim0 half ibp_dac trim_dac
 * comparator
 xcmp    vdd vss out vref cmp_en cmp_clk cmp_out ibn_cmp comparator
 
+* wiring between cells, estimated, since the drawn cells bring back only
+* their own
+cwire_xp xp vss 10f
+cwire_xn xn vss 10f
+cwire_zp zp vss 10f
+cwire_zn zn vss 10f
+
 .ends tinyshunt_core
 
 * ----------------------------------------------------------------------------
