@@ -13,7 +13,7 @@ C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} -400 -390 0 0 {name=p4 lab=vref}
 C {devices/iopin.sym} -400 -360 0 0 {name=p5 lab=vss}
 T {Every unit is res_high_po, w 5.73, L 16.4: 1 kOhm at tt with the heads.
-Wide units keep the unit match near 0.2 percent.} 0 -280 0 0 0.25 0.25 {}
+Unit mismatch is about 0.37 percent (sigma), heads included.} 0 -280 0 0 0.25 0.25 {}
 T {RX, two units} 0 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=R1 L=16.4 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=xp}
@@ -73,14 +73,3 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 200 800 0 0 {name=R14 L=16.4 model=res_hig
 C {devices/lab_pin.sym} 200 770 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 200 830 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l42 lab=vss}
-T {wire loads} 600 -180 0 0 0.3 0.3 {}
-C {devices/capa.sym} 600 0 0 0 {name=C1 m=1 value=15f}
-C {devices/lab_pin.sym} 600 -30 0 1 {name=l43 lab=xp}
-C {devices/lab_pin.sym} 600 30 0 1 {name=l44 lab=vss}
-C {devices/capa.sym} 800 0 0 0 {name=C2 m=1 value=15f}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l45 lab=xn}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l46 lab=vss}
-C {devices/capa.sym} 1000 0 0 0 {name=C3 m=1 value=20f}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l47 lab=out}
-C {devices/lab_pin.sym} 1000 30 0 1 {name=l48 lab=vss}
-T {X routes to the conveyor, out runs to the pad} 600 -120 0 0 0.2 0.2 {}

@@ -21,6 +21,11 @@ xswitch vdd vss inp inn yp yn conn zero input_switch
 xconv   vdd vss yp yn xp xn sp sn zp zn ibn_fd ibp_fd fdccii
 xres    xp xn out vref vss gain_res
 
+* wiring between cells, estimated
+cxp     xp  vss 15f
+cxn     xn  vss 15f
+cout    out vss 20f
+
 * subtractor and trim
 xsub    vdd vss zp zn out ibn_sub ibp_sub subtractor
 xtrim   vdd vss zp zn trim5 trim4 trim3 trim2 trim1 trim0 half ibp_dac trim_dac
