@@ -21,11 +21,6 @@ xswitch vdd vss inp inn yp yn conn zero input_switch
 xconv   vdd vss yp yn xp xn sp sn zp zn ibn_fd ibp_fd fdccii
 xres    xp xn out vref vss gain_res
 
-* wiring between cells, estimated
-cxp     xp  vss 15f
-cxn     xn  vss 15f
-cout    out vss 20f
-
 * subtractor and trim
 xsub    vdd vss zp zn out ibn_sub ibp_sub subtractor
 xtrim   vdd vss zp zn trim5 trim4 trim3 trim2 trim1 trim0 half ibp_dac trim_dac
@@ -33,12 +28,14 @@ xtrim   vdd vss zp zn trim5 trim4 trim3 trim2 trim1 trim0 half ibp_dac trim_dac
 * comparator
 xcmp    vdd vss out vref cmp_en cmp_clk cmp_out ibn_cmp comparator
 
-* wiring between cells, estimated, since the drawn cells bring back only
-* their own
-cwire_xp xp vss 10f
-cwire_xn xn vss 10f
-cwire_zp zp vss 10f
-cwire_zn zn vss 10f
+* Wiring between cells, estimated. A drawn cell's extraction brings back
+* only its own wires, so the estimates of the schematics moved here: 10 fF at
+* the conveyor and 15 fF at gain_res on each X node.
+cwire_xp  xp  vss 25f
+cwire_xn  xn  vss 25f
+cwire_zp  zp  vss 10f
+cwire_zn  zn  vss 10f
+cwire_out out vss 20f
 
 .ends tinyshunt_core
 
