@@ -442,6 +442,7 @@ proc draw::terminal {x0 y0 term riser} {
             via_stack $riser $ty
         }
         head {
+            rect metal1 [expr {$x0 - 0.13}] [expr {$ty - 0.16}] [expr {$x0 + 0.13}] [expr {$ty + 0.16}]
             rect via1 [expr {$x0 - 0.13}] [expr {$ty - 0.13}] [expr {$x0 + 0.13}] [expr {$ty + 0.13}]
             rect metal2 [expr {min($x0, $riser) - 0.16}] [expr {$ty - 0.19}] [expr {max($x0, $riser) + 0.16}] [expr {$ty + 0.19}]
             via_stack $riser $ty 2
