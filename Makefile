@@ -16,7 +16,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 DRAWN    := $(filter-out lib,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists layout cosim tools sim test signoff model-test yield crossings logic flow clean
+.PHONY: all netlists layout cosim tools sim test signoff model-test yield crossings figures logic flow clean
 
 all: netlists layout cosim
 
@@ -132,6 +132,17 @@ yield: all
 # too, are kept in doc/design_notes.rst.
 crossings: all
 	signoff run tests/crossings.toml
+
+# Datasheet figures at the typical corner, outside CI. The PNG files in
+# doc/figures are written by this target and committed.
+PYTHON_EXE ?= python3
+
+figures: all
+	signoff sim $(CONFIG) ac --corner tt --samples 0
+	signoff sim $(CONFIG) whole --corner tt --samples 0
+	python3 doc/figures/curves.py build/signoff/tinyshunt.sim.ac/spec/ac/tt/ac_response.raw \
+	  build/signoff/tinyshunt.sim.whole/spec/whole/tt/calibration.raw doc/figures
+	$(PYTHON_EXE) doc/figures/layouts.py build/gds doc/figures $(DRAWN)
 
 test: model-test signoff
 

@@ -27,6 +27,7 @@ cload out 0 2p
 
 .control
 ac dec 40 1k 200meg
+write ac_response.raw v(out)
 meas ac gain_low find vm(out) at=1k
 meas ac gain_at_100k find vm(out) at=100k
 let corner_level = gain_low / sqrt(2)

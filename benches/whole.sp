@@ -75,6 +75,7 @@ cload out 0 2p
 .control
 save out vref vdd rst_n done cmp_out trim5 trim4 trim3 trim2 trim1 trim0 half i(vsupply)
 tran 5n 28.5u uic
+write calibration.raw v(out) v(vref) v(done)
 
 * calibration time
 meas tran t_release when v(rst_n)=0.9 rise=1
