@@ -18,7 +18,8 @@ vrefsrc ref_src 0 {vref}
 rref    ref_src vref 10
 ibias   0 ibias {ibias}
 
-xdut vdd 0 inp inn vref ibias out vdd 0 0 0 0 0 0 0 0 0 0 cmp_out xp xn sp sn tinyshunt_core
+xdut vdd 0 inp inn vref ibias out vdd 0 0 0 0 0 0 0 0 0 0 cmp_out xp xn sp sn zp zn zp zn
++ tinyshunt_core
 cload out 0 2p
 
 * Both loops broken at the sense inputs by series voltage injection. The

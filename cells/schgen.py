@@ -70,3 +70,16 @@ def add_res(sheet, model, name, x, y, L, P, M, B, note=""):
 
 
 Sheet.res = add_res
+
+
+def add_cap(sheet, name, x, y, W, L, top, bottom, note=""):
+    sheet.lines.append(
+        f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
+        f"{{name={name} model=cap_mim_m3_1 W={W} L={L} MF=1 spiceprefix=X}}")
+    sheet._label(x, y - 30, top, left=False)
+    sheet._label(x, y + 30, bottom, left=False)
+    if note:
+        sheet.text(x + 60, y - 20, note, 0.2)
+
+
+Sheet.cap = add_cap

@@ -65,7 +65,7 @@ SUBTRACTOR = SUPPLY + f"""
 izp     0 zp dc 0 ac 0
 izn     0 zn dc 0 ac 0
 vout    out 0 dc {{vref}} ac 0
-xsub    vdd 0 zp zn out ibn_sub ibp_sub subtractor
+xsub    vdd 0 zp zn zp zn out ibn_sub ibp_sub subtractor
 
 .control
 op
@@ -95,7 +95,7 @@ write subtractor_supply.raw v(zp) v(zn) i(vout)
 SUBTRACTOR_NOISE = SUPPLY + f"""
 izp     0 zp dc 0 ac 1
 izn     0 zn dc 0
-xsub    vdd 0 zp zn out ibn_sub ibp_sub subtractor
+xsub    vdd 0 zp zn zp zn out ibn_sub ibp_sub subtractor
 vrefsrc ref_src 0 {{vref}}
 rref    ref_src vref 10
 vx      x 0 dc {VCM}

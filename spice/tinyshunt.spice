@@ -2,14 +2,16 @@
 * tinyshunt.spice    top level of the current-mode amplifier
 * ============================================================================
 * The leaves come from the xschem netlists in build/netlist. The core brings
-* out the follower sense inputs sp and sn, so that the loop bench can break
-* both loops there. tinyshunt ties them to xp and xn at the RX terminals.
+* out the follower sense inputs sp and sn and the Wilson sense inputs zsp and
+* zsn, so that the loop benches can break those loops there. tinyshunt ties
+* sp and sn to xp and xn at the RX terminals, and zsp and zsn to zp and zn.
 
 * ----------------------------------------------------------------------------
 * core, sense inputs open
 * ----------------------------------------------------------------------------
 .subckt tinyshunt_core vdd vss inp inn vref ibias out conn zero
 + trim5 trim4 trim3 trim2 trim1 trim0 half cmp_en cmp_clk cmp_out xp xn sp sn
++ zp zn zsp zsn
 
 * bias
 xbias   vdd vss ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
@@ -22,7 +24,7 @@ xconv   vdd vss yp yn xp xn sp sn zp zn ibn_fd ibp_fd fdccii
 xres    xp xn out vref vss gain_res
 
 * subtractor and trim
-xsub    vdd vss zp zn out ibn_sub ibp_sub subtractor
+xsub    vdd vss zp zn zsp zsn out ibn_sub ibp_sub subtractor
 xtrim   vdd vss zp zn trim5 trim4 trim3 trim2 trim1 trim0 half ibp_dac trim_dac
 
 * comparator
@@ -31,10 +33,10 @@ xcmp    vdd vss out vref cmp_en cmp_clk cmp_out ibn_cmp comparator
 .ends tinyshunt_core
 
 * ----------------------------------------------------------------------------
-* product, follower loops closed
+* product, follower and Wilson loops closed
 * ----------------------------------------------------------------------------
 .subckt tinyshunt vdd vss inp inn vref ibias out conn zero
 + trim5 trim4 trim3 trim2 trim1 trim0 half cmp_en cmp_clk cmp_out
 xcore vdd vss inp inn vref ibias out conn zero trim5 trim4 trim3 trim2 trim1 trim0
-+ half cmp_en cmp_clk cmp_out xp xn xp xn tinyshunt_core
++ half cmp_en cmp_clk cmp_out xp xn xp xn zp zn zp zn tinyshunt_core
 .ends tinyshunt
