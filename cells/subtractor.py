@@ -70,7 +70,7 @@ for tag, title, znet, sense, drain, role, x in wilsons:
     s.cap(f"CZ{tag}", x + 300, 750, P["cz_w"], P["cz_l"], top=znet, bottom="vss",
           note="2 pF at Z, first pole of the loop")
     s.cap(f"CL{tag}", x, 750, P["cl_w"], P["cl_l"], top=f"g{t}", bottom=sense,
-          note="5 pF around the level shift, which alone leaves 17 to 25 degrees")
+          note="5 pF lead across the level shift, without it the loop keeps 18 to 25 degrees")
 
 tw, tnf, tl = P["ta_w"], P["ta_nf"], P["ta_l"]
 s.text(1500, -900, "Turnaround")

@@ -120,7 +120,7 @@ T {2 pF at Z, first pole of the loop} 1860 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=CLP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 720 0 1 {name=l64 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1500 780 0 1 {name=l65 sig_type=std_logic lab=zsp}
-T {5 pF around the level shift, which alone leaves 17 to 25 degrees} 1560 730 0 0 0.2 0.2 {}
+T {5 pF lead across the level shift, without it the loop keeps 18 to 25 degrees} 1560 730 0 0 0.2 0.2 {}
 T {Z- Wilson} 2700 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 150 0 0 {name=MNNF L=1 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 120 0 1 {name=l66 sig_type=std_logic lab=vdd}
@@ -165,7 +165,7 @@ T {2 pF at Z, first pole of the loop} 3060 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 750 0 0 {name=CLN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 720 0 1 {name=l92 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 2700 780 0 1 {name=l93 sig_type=std_logic lab=zsn}
-T {5 pF around the level shift, which alone leaves 17 to 25 degrees} 2760 730 0 0 0.2 0.2 {}
+T {5 pF lead across the level shift, without it the loop keeps 18 to 25 degrees} 2760 730 0 0 0.2 0.2 {}
 T {Turnaround} 1500 -900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -750 0 0 {name=MPT1 L=3 W=192 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -780 0 1 {name=l94 sig_type=std_logic lab=vdd}
