@@ -169,6 +169,79 @@ corner named.
    negative current. The source now sits at vdd for the operating point and
    is altered to the ramp before the transient.
 
+1.26  Wilson loops with Z capacitors alone
+   The first Wilson mirrors (48/4 pairs, 32/1 followers, 160/2 cascodes)
+   with 2 pF from each Z to vss had 17.5 degrees of margin at ff_cold with
+   +40 mV and 24.8 degrees at ss_hot (wilson bench, schematic). The 5 uA
+   level shift drives about 2.3 pF of matched gates, a second pole near
+   7 MHz, while the pair crosses near 45 MHz over the Z capacitance. Larger
+   Z capacitors helped little (8 pF gave 37.8 degrees). A 5 pF MIM capacitor
+   from each sense input to the matched gates (CLP, CLN) now leads the
+   level shift.
+
+1.27  Light-side margin lost to the Wilson cascodes
+   With the lead capacitor and the 160/2 cascodes, the lightly loaded side
+   (about 7 uA at ff_cold) kept only 38.8 degrees. The cascode's 1.8 pF at
+   0.2 mS put a pole near 16 MHz. The cascodes are now 80/1, which with 5 pF
+   gives at least 58.1 degrees over the 24 runs of the wilson row
+   (schematic).
+
+1.28  Wilson margin misread by voltage injection
+   Once the lead capacitor loads the sense input, it is no longer a bare
+   gate, and a single voltage injection read 117.8 degrees where the loop
+   had 72.0. The wilson bench now combines a voltage and a current injection
+   at the break (double injection), which holds whatever the loading.
+
+1.29  Z too high with a standard-threshold pair
+   A 24/4 nfet_01v8 pair would have put Z near 1.43 V at ss_cold at the
+   largest current, and an lvt 48/4 pair with a 32/1 follower still reached
+   1.274 V, where the conveyor's Z copy loses 0.7%. The pair is now lvt
+   64/4 and the follower 64/1, which gives 1.217 V (operating points at
+   ss_cold, vcm 1.1 V, +40 mV, full trim on Z+). The lvt pair matches
+   worse, sigma 0.35 to 0.44% against about 0.24% for the standard pair,
+   inside the subtractor's 0.5% of the gain budget.
+
+1.30  Gain resistors extracted as generic poly
+   The first LVS of gain_res found res_generic_po where the schematic has
+   res_high_po. Magic dropped the resistors' implant layer from every GDS
+   output after the first one of its session, and an in-script DRC run
+   counts as one. Every layout script now writes its GDS before any DRC.
+
+1.31  RX current probe voided
+   The copy-gain bench first read the RX current as
+   @b.xres.xr1.brhrpoly_5p73[i], which exists with the kit's .lib but not
+   with the combined models that the sign-off loads. It now reads
+   @r.xres.xr1.x0.rbody[i], and a renamed device voids the run.
+
+1.32  Generated units refused as overlapping subcells
+   The first fdccii drawing placed every generated unit as a subcell, with
+   neighbouring units sharing a ring stripe. Magic reported 2012 errors of
+   layers that may not partially overlap between subcells. The drawing is
+   now flattened into the cell before the GDS is written.
+
+1.33  Gate straps notched on PMOS
+   The kit's generator puts the gate contact pads 0.205 um above the
+   diffusion on PMOS and 0.16 um on NMOS. A gate strap drawn at the NMOS
+   offset left 45 nm notches on every PMOS unit (met1.2). The strap now
+   follows the pad offset of its well. In the same first pass, via2 boxes of
+   0.26 um were under Magic's 0.28 um minimum, and 0.30 um risers left
+   metal3 0.02 um round via2, so risers are 0.33 um wide at a 0.64 um pitch.
+
+1.34  Capacitor riser too close to the top plate
+   A metal3 riser from a MIM top plate started 0.85 um above the top plate,
+   against the 1.34 um that capm.11 asks of unrelated metal3. The top plate
+   now leaves on metal4 and drops to its riser 1.6 um above the plate.
+
+1.35  A planted bias fault that broke the model
+   The first choice of the circuit fault that must move a figure of the
+   model doubled the conveyor's bias copy (MP2). It raised the power to
+   2.39 mW, but it also stopped the model bench, which found no -3 dB point,
+   so no model figure moved. The fault planted now is
+   a decimal slip on the trim DAC's bias sink (MN6, 20.4 um for 2.04 um).
+   It took the power to 0.838 mW and the model's LSB from 0.588 to 6.35 mV
+   at tt, with the model bench and its gain agreement unchanged
+   (signoff sim at tt on a patched copy, extracted fdccii and gain_res).
+
 2  Crossings of the ranges
 --------------------------
 
@@ -243,16 +316,86 @@ because the block benches are not in the project yet.
 ---------------------------
 
 3.1  Z mirrors of the subtractor
-   The plan named wide-swing lvt Wilson mirrors at the Z inputs. No lvt
-   Wilson was found with its input near Vgs + 2 Vdsat without a level-shift
-   branch, and an lvt cascode mirror put Z at only 0.48 V at ff_cold. Each Z
-   node now feeds a wide-swing cascode mirror instead: a standard-threshold
-   bottom pair with both gates on Z and lvt cascodes on a fixed Vbn, so the
-   matched devices run at equal Vds as the plan requires. Z sits at 0.63 to
-   0.86 V over the corners.
+   Each Z node feeds a wide-swing Wilson mirror. An lvt NMOS follower of
+   5 uA (MNPF, MNNF) shifts Z down onto the gates of the matched pair, and
+   the input and output cascodes sit on one bias, so the pair runs at equal
+   Vds. The loop is closed from Z through the follower and the input device
+   back to Z. Three figures differ from the plan. Z sits at 1.04 to 1.15 V
+   at rest and reaches 1.217 V at ss_cold with the largest current, against
+   the plan's 0.95 to 1.02 V. The conveyor's Z copy, not the trim DAC, is
+   then the lowest ceiling, and it loses about 0.45% there. The pair's drain
+   level falls to 0.245 V at ff_cold with 73 uA, below the planned 0.30 V,
+   and still 0.10 V above its Vdsat. Each Wilson needs a 5 pF lead capacitor
+   as well as the 2 pF at Z (note 1.26). The Wilson sense inputs zsp and zsn
+   are subtractor ports, tied to zp and zn at the top level like the
+   conveyor's sp and sn, so the wilson bench can break both loops. With Z
+   above about 1.1 V the trim DAC's unit cascodes run in triode, but the
+   unit devices keep 0.27 V of room and the unit current moves by under
+   0.5% up to Z = 1.40 V at ss_cold.
 
 3.2  Bias pins of the subtractor
    The subtractor's ibp pin sits 0.35 V below its PMOS diode gate and its ibn
    pin 0.3 V above its NMOS diode, because resistor drops in those branches
    set the cascode gates. The bias block's 5 uA sink must therefore work down
    to 0.55 V (ss_cold) and its source up to 0.95 V, which its L 2 devices do.
+
+3.3  Layout of the drawn cells
+   fdccii and subtractor are rows of units from the kit's generator, each
+   unit some fingers of one device inside its own tap ring, with the rings
+   of neighbours shared. Every terminal rises on metal3 to a metal4 track in
+   the channel above its row, and nets of several channels meet on metal3
+   spines left of the rows, so no two nets can cross on one layer. Matched
+   pairs are interleaved ABBA along a row. The single-finger pairs (M8 and
+   M9, M10 and M11, M22 and M23 of each conveyor side, and MB8 with the
+   translinear followers M21) stand side by side only, because a single
+   finger cannot be split. The drawing reads device sizes and nets from the
+   xschem netlist, so LVS compares the drawing with the same schematic that
+   the benches simulate.
+
+4  Strap resistance of gain_res
+-------------------------------
+
+The extraction carries capacitance only and LVS does not compare resistor
+bodies, so the metal in series with RX and RL is counted by layout/gain_res.tcl
+and printed in its build log. The table gives the counts, with the sheet
+resistances of the kit's Magic technology file (metal1 and metal2
+0.125 ohm/sq, metal3 0.047 ohm/sq, via1 4.5 ohm and via2 3.41 ohm a cut).
+Every strap is drawn at the full head width of 5.69 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Layer
+     - Length (um)
+     - Squares
+     - Resistance (ohm)
+   * - RX strap, unit 3 to unit 10
+     - metal3
+     - 43.47
+     - 7.64
+     - 0.359
+   * - RX via stacks, each end
+     - via1 and via2
+     -
+     -
+     - 0.033
+   * - RL straps between neighbours (seven)
+     - metal1
+     - 6.21
+     - 1.09
+     - 0.136 each
+   * - RL hops over the RX units (two)
+     - metal2
+     - 12.42
+     - 2.18
+     - 0.273 each, 0.031 of via1
+
+The RX path holds 0.425 ohm of metal, under the 1 ohm of the plan, which is
+-0.021% of gain. The RL chain holds 1.563 ohm, +0.016%. A resistance
+extraction of gain_res through the sign-off with parasitics "rc" did run.
+It put each terminal at a corner of its head, so it lumps head and strap
+together, and after the shared head terms are taken out it gives about
+0.50 ohm for the RX strap and 0.37 ohm per hop, near the counts above. The
+configurations stay capacitance-only.
+

@@ -37,24 +37,24 @@ The table lists each case with its severity, its fix and its cover.
      - gain_100k and both function rows
      - Gain-path devices at gm/Id 10 or less and 50 to 700 um², budgeted by
        root sum of squares to sigma 0.75%.
-     - gain_100k with 10 samples; a copy-gain block bench before layout
-       (pending)
+     - gain_100k with 10 samples; copy_error in the fdccii configuration
    * - R2
      - A three-transistor Wilson runs its matched pair at unequal Vds. With
        the lvt early voltage the Z paths lose 5 to 11% of gain with no
        mismatch at all.
      - gain rows at every corner
-     - Wide-swing mirrors with equal Vds on the matched devices, every tap
-       cascoded to the same Vds. They are built as cascode mirrors rather
-       than Wilsons (design notes, 3.1).
-     - gain_100k; the subtractor block bench of current gain
+     - Wide-swing Wilson mirrors whose matched devices sit under cascodes
+       on one bias, so they run at equal Vds (design notes, 3.1).
+     - gain_100k; sub_gain_error in the subtractor configuration
    * - R3
      - At ss_cold, vcm 1.1 V, +40 mV and trim on the same side, a plain Wilson
        puts Z at 1.2 to 1.31 V and leaves too little room for three PMOS
        stacks.
      - function at ss_cold
-     - Wide-swing Wilson input near Vgs + 2 Vdsat (about 0.8 V).
-     - function_corners; an operating point at ss_cold in the design notes
+     - Wilson input driven through a level shift. Z reaches 1.217 V at
+       ss_cold at full scale, above the plan's 0.8 V, and the conveyor's Z
+       copy loses about 0.45% there (design notes, 3.1).
+     - function_corners; the operating point at ss_cold in the design notes
    * - R4
      - A pfet_01v8 X output leaves 0.04 V between the X-stage gates at
        ss_cold, and a PMOS-side translinear loop needs about 2.0 V.
@@ -80,7 +80,7 @@ The table lists each case with its severity, its fix and its cover.
      - A half unit switched in with the sign when the search ends, preamp
        input devices of 35 um² or more, offset read at zero differential
        input.
-     - offset_cal
+     - offset_cal; comparator_offset, 10 samples at every corner
    * - R7
      - vref fed through 100 ohm sits in series with RL and raises the gain by
        1.0 to 1.18%.
@@ -135,7 +135,62 @@ The table lists each case with its severity, its fix and its cover.
        series_pmos_on_conn, which leaves the series PMOS gates on during
        calibration and is caught by function_tt
 
-3  Checked and not taken
+3  Drawn core and Wilson mirrors
+-------------------------------
+
+The change that draws fdccii, subtractor and gain_res and turns the Z mirrors
+into Wilson mirrors was read the same way, with concrete cases and hand
+calculation. The table lists its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The circuit fault that moves a model figure patched the subtractor's
+       schematic. Once the subtractor is drawn, every bench simulates its
+       extraction, so the patch moves nothing, and after the Wilson rework it
+       no longer applies.
+     - breaks the fault check
+     - The model-moving fault is a decimal slip on the trim DAC's bias sink
+       in the bias cell, which stays schematic. The subtractor's slip is a
+       layout fault, a fifth finger on the output device of the Z- Wilson
+       pair.
+     - the fault check of every run: power (tinyshunt), lvs (subtractor)
+       and gain_100k (tinyshunt)
+   * - R13
+     - A Wilson is a local loop. With 1.1 pF on the matched gates and 0.8 pF
+       at Z it crosses near 52 MHz with 36 degrees at 66 uA, and neither
+       loop_pm nor the ac and whole benches would see it.
+     - stability, unseen
+     - 2 pF at each Z and a 5 pF lead capacitor around each level shift
+       (design notes, 1.26 and 1.27). A bench breaks both Wilsons at their
+       sense inputs by double injection.
+     - wilson_pm, 45 degrees or more at every corner, both ends of vcm,
+       0 and ±40 mV; make crossings
+   * - R14
+     - Each ohm in series with RX costs 0.05% of gain, and neither a
+       capacitance-only extraction nor LVS can see it.
+     - gain, unseen by every row
+     - xp and xn labelled on the RX heads, every strap at the full head
+       width, the squares printed by the layout script. The RX path holds
+       0.425 ohm.
+     - design notes, section 4; a resistance extraction of gain_res, tried
+       once outside CI
+   * - R15
+     - A gain_res row of ±0.5% against a ratio sigma of 0.28% fails about
+       half of its 10-sample runs on a correct layout.
+     - a correct layout fails its row
+     - The row holds ±1% (3.6 sigma) over 10 samples at tt, ss_hot and
+       ff_cold.
+     - gain_res_ratio in the gain_res configuration
+
+4  Checked and not taken
 ------------------------
 
 A recount of the subtractor at 150 uA counted the output leg twice. From vdd
