@@ -1,7 +1,6 @@
 * fdccii_copy.sp    X-to-Z current copy gain of the conveyor
 * ----------------------------------------------------------------------------
 .include build/netlist/bias.spice
-.include build/netlist/gain_res.spice
 
 * vz lies between the Z level of the cascode mirrors (0.63 to 0.86 V) and that
 * of the Wilson inputs (0.95 to 1.02 V). The copy gain moves by under 0.05%
@@ -25,10 +24,12 @@ rsplitn src_n cm 1k
 ryp     src_p yp 100
 ryn     src_n yn 100
 
-* conveyor on the real RX, sense inputs tied at the RX heads, RL idle
+* conveyor on RX drawn as in gain_res, two res_high_po_5p73 units of L 16.4,
+* sense inputs tied at the RX heads. The units sit in the deck rather than
+* in gain_res, so that the probe below keeps its name when gain_res is drawn.
 xconv   vdd 0 yp yn xp xn xp xn zp zn ibn_fd ibp_fd fdccii
-xres    xp xn rl_end rl_end 0 gain_res
-vrl     rl_end 0 {vref}
+xrx1    rx_mid xp 0 sky130_fd_pr__res_high_po_5p73 l=16.4
+xrx2    xn rx_mid 0 sky130_fd_pr__res_high_po_5p73 l=16.4
 
 * Z held at the subtractor's input level
 vzp     zp 0 {vz}
@@ -38,13 +39,13 @@ vzn     zn 0 {vz}
 * RX current is read from the body of its first unit, by the name that the
 * kit's model gives it, so that no meter sits between the conveyor and RX.
 * A renamed model voids the run rather than passing it.
-save v(yp) v(yn) v(xp) v(xn) i(vzp) i(vzn) i(vsupply) @r.xres.xr1.x0.rbody[i]
+save v(yp) v(yn) v(xp) v(xn) i(vzp) i(vzn) i(vsupply) @r.xrx1.x0.rbody[i]
 
 * +-10 mV at Y, about 5 uA through RX
 dc vdiff -10m 10m 10m
 
 * X+ current out of xp into RX, returned by X-
-let ix = -@r.xres.xr1.x0.rbody[i]
+let ix = -@r.xrx1.x0.rbody[i]
 let izp = i(vzp)
 let izn = i(vzn)
 let vx = v(xp) - v(xn)
