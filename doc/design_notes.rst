@@ -210,8 +210,12 @@ corner named.
 1.31  RX current probe voided
    The copy-gain bench first read the RX current as
    @b.xres.xr1.brhrpoly_5p73[i], which exists with the kit's .lib but not
-   with the combined models that the sign-off loads. It now reads
-   @r.xres.xr1.x0.rbody[i], and a renamed device voids the run.
+   with the combined models that the sign-off loads. The next name,
+   @r.xres.xr1.x0.rbody[i], held in the fdccii configuration but voided all
+   six runs of make crossings, where gain_res is extracted and its devices
+   are renumbered. The two RX units now sit in the deck itself, so the probe
+   @r.xrx1.x0.rbody[i] keeps its name, and a renamed device still voids the
+   run.
 
 1.32  Generated units refused as overlapping subcells
    The first fdccii drawing placed every generated unit as a subcell, with
@@ -245,11 +249,14 @@ corner named.
 2  Crossings of the ranges
 --------------------------
 
-`make crossings` ran the ac, whole and loop benches of the whole amplifier,
-without mismatch, at six points outside the corners of the specification.
-The table gives the worst figure at each point on commit d464050, from the
-schematic. Each block's own shortest bench was not run at these points,
-because the block benches are not in the project yet.
+`make crossings` ran the whole amplifier's ac, whole, loop and wilson
+benches and each block's own shortest bench (fdccii copy gain, subtractor
+current gain, gain_res ratio, comparator offset), without mismatch, at six
+points outside the corners of the specification. fdccii, subtractor and
+gain_res were extracted. The run was made on the circuits of commit 19edb10,
+and the copy-gain bench was run again on commit 8cbafcc after its RX probe
+was mended (note 1.31). Every row was met at every
+point. The table gives the worst figure at each point.
 
 .. list-table::
    :header-rows: 1
@@ -259,43 +266,70 @@ because the block benches are not in the project yet.
      - bw_3db (MHz)
      - Whole-circuit gain (V/V)
      - Offset after calibration (mV)
-     - Phase margin (deg)
+     - Follower margin (deg)
+     - Wilson margin (deg)
+     - Subtractor gain error (%)
+     - Comparator offset at out (mV)
    * - ss, 1.71 V, -20 C, passives high
-     - 9.983
-     - 4.53
-     - 9.968
+     - 9.971
+     - 4.63
+     - 9.949
      - -0.29
-     - 62.3
+     - 57.4
+     - 66.3
+     - -0.11
+     - -0.05
    * - ff, 1.71 V, 105 C, passives low
-     - 9.962
+     - 9.951
      - 2.30
-     - 9.829
+     - 9.821
      - -0.18
-     - 66.2
+     - 55.3
+     - 68.5
+     - +0.03
+     - +0.05
    * - ff, 1.89 V, -20 C, passives high
-     - 9.991
-     - 4.32
-     - 9.980
-     - -0.29
-     - 63.5
-   * - ss, 1.71 V, 105 C, passives low
      - 9.984
-     - 2.57
-     - 9.936
-     - -0.22
-     - 69.4
+     - 4.45
+     - 9.969
+     - -0.29
+     - 58.9
+     - 66.2
+     - -0.03
+     - +0.05
+   * - ss, 1.71 V, 105 C, passives low
+     - 9.971
+     - 2.59
+     - 9.927
+     - -0.23
+     - 58.5
+     - 57.6
+     - -0.05
+     - +0.05
    * - sf, 1.71 V, 105 C, passives high
-     - 9.982
-     - 3.27
-     - 9.958
+     - 9.979
+     - 3.25
+     - 9.955
      - -0.34
-     - 65.7
+     - 61.5
+     - 66.5
+     - -0.06
+     - +0.05
    * - fs, 1.89 V, -20 C, passives low
-     - 9.995
-     - 3.44
-     - 9.972
+     - 9.984
+     - 3.56
+     - 9.955
      - -0.19
-     - 61.6
+     - 48.9
+     - 57.0
+     - +0.03
+     - -0.05
+
+The copy error of the conveyor stayed under 0.004% and the gain_res ratio
+was exact at every point, since neither has mismatch in this run. The
+comparator offset is the centre of the search's last 0.1 mV bin. The
+crossing of fs at 1.89 V and -20 C has the least follower margin, 48.9
+degrees against the 45 of the row.
 
 2.1  Follower gain lost when fast and hot at low supply
    On commit 1d40b86 the whole-circuit gain at ±40 mV was 9.48 at ff, 105 C
