@@ -11,15 +11,16 @@ tinyshunt-amp datasheet
 
 tinyshunt-amp is a current-mode instrumentation amplifier with a gain of 10
 for the drop across an on-die sense resistor, in the sky130A PDK. An FDCCII
-copies the input difference onto RX (2 kOhm), a current subtractor returns
-the Z difference through RL (10 kOhm) to a 0.9 V reference, and the gain is
-2RL/RX. After every reset the calibration logic trims the input offset with a
+copies the input difference onto RX (2 kOhm), a current subtractor of two
+wide-swing Wilson mirrors returns the Z difference through RL (10 kOhm) to a
+0.9 V reference, and the gain is 2RL/RX. After every reset the calibration logic trims the input offset with a
 signed 6-bit current DAC at the Z nodes, then reconnects the inputs and
 asserts done.
 
-Every figure in this datasheet is simulated on the schematic with junction
-areas and estimated wire loads. No block is drawn yet, so the figures that the
-specification states after extraction are not final. Unless a section says
+The conveyor, the subtractor and the gain resistors are drawn, and every
+figure of the amplifier is simulated with their extracted netlists
+(capacitance only). The other leaves are simulated from their schematics
+with junction areas and estimated wire loads. Unless a section says
 otherwise, a figure is the worst over the corners of section 2, both ends of
 the input common-mode range and the mismatch samples of the run named.
 
@@ -66,9 +67,11 @@ vdd is valid, so that the amplifier has settled before the sign decision.
 3  Electrical characteristics
 -----------------------------
 
-The figures come from `signoff run signoff/tinyshunt.toml` on commit d464050,
+The figures come from `signoff run signoff/tinyshunt.toml` on commit d4e19b3,
 run by `bash .ci/run` on a clean clone. Mismatch uses 10 fixed samples for
-the gain, bandwidth, CMRR and PSRR rows and 4 for the offset.
+the gain, bandwidth, CMRR, PSRR and comparator rows and 4 for the offset.
+"Extracted" means that fdccii, subtractor and gain_res come from their
+layout and the other leaves from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -81,63 +84,78 @@ the gain, bandwidth, CMRR and PSRR rows and 4 for the offset.
    * - Differential gain
      - 100 kHz, 2 pF
      - 9.7 to 10.3 V/V
-     - 9.885 V/V
-     - schematic
+     - 9.888 V/V
+     - extracted
    * - -3 dB bandwidth
      - 2 pF
      - 2 MHz or more
-     - 2.97 MHz
-     - schematic
+     - 2.94 MHz
+     - extracted
    * - DC CMRR
      - vcm 0.7 to 1.1 V, worst 25 mV step
      - 70 dB or more
-     - 73.5 dB
-     - schematic
+     - 75.2 dB
+     - extracted
    * - Input-referred PSRR
      - 1 MHz, bond wire
      - 30 dB or more
-     - 47.6 dB
-     - schematic
+     - 50.8 dB
+     - extracted
    * - Offset after calibration
      - whole circuit, logic running
      - within ±1.5 mV
-     - 0.43 mV
-     - schematic
+     - 0.371 mV
+     - extracted
    * - Offset before calibration
      - read in the zero phase
      - printed
-     - -3.42 to +0.74 mV
-     - schematic
+     - -2.36 to +4.17 mV
+     - extracted
    * - Calibration time
      - 1 MHz clock, from rst_n release
      - 16 us or less
      - 11.50 us
-     - schematic
+     - extracted
    * - Power after calibration
      - tt, 1.8 V, 27 C, with the 10 uA bias input
      - 0.6 mW or less
-     - 0.555 mW
-     - schematic
+     - 0.573 mW
+     - extracted
    * - Gain of the whole circuit
      - ±40 mV after calibration, transient
      - 9.7 to 10.3 V/V
-     - 9.955 V/V
-     - schematic
+     - 9.947 V/V
+     - extracted
    * - Follower phase margin
      - both loops broken, both modes
      - 45 deg or more
-     - 62.3 deg
+     - 53.0 deg
+     - extracted
+   * - Wilson phase margin
+     - both loops broken, 0 and ±40 mV, full trim on the loaded side
+     - 45 deg or more
+     - 57.9 deg
+     - extracted
+   * - Comparator offset at out
+     - preamp and latch alone, 1 MHz strobe
+     - within ±3 mV
+     - -1.22 mV
      - schematic
    * - Start-up
      - supply ramp of 1 us, +40 mV applied, to 4 mV of final
      - 10 us or less
-     - 4.20 us
-     - schematic
+     - 4.62 us
+     - extracted
    * - Input-referred noise
      - 1 kHz to 1 MHz, estimated from .noise at tt
      - 30 uV (goal)
-     - 42.2 uV, missed
-     - schematic
+     - 41.9 uV, missed
+     - extracted
+
+The gain response at the typical corner is shown below, from `make figures`
+on the same commit.
+
+.. image:: figures/gain_response.png
 
 4  Calibration
 --------------
@@ -176,7 +194,13 @@ where the logic samples it. The sequence is given in the table below.
      - conn = 1, done = 1, trim and half held until the next reset
 
 One LSB is 0.6 uA at a Z node, 0.59 mV input-referred at tt and 0.70 mV at
-ss_hot (model, same run). The trim range is ±31.5 LSB with the half unit.
+ss_hot (model, same run). The plot below shows the power-up, the
+calibration and the gain steps of the whole-circuit bench at tt, from
+`make figures` on the same commit.
+
+.. image:: figures/calibration.png
+
+ The trim range is ±31.5 LSB with the half unit.
 With cmp_en low the comparator draws only leakage and its latch holds
 cmp_out low.
 
@@ -184,8 +208,9 @@ cmp_out low.
 ----------------
 
 The Python model takes its parameters from block benches at each corner and
-agrees with the transistors on gain within 0.017% (model_gain row of the run
-in section 3). `make yield` on the same commit gave the records below, from
+agrees with the transistors on gain within 0.028% (model_gain row of the run
+in section 3). `make yield` on commit d4e19b3, with the core extracted, gave the
+records below, from
 20,000 model samples per corner with the sigma budgets of the design and the
 full search with the half unit. The ripple case is 50 mV at 1 MHz on vdd with
 20 mV at 10 kHz on the input.
@@ -203,35 +228,67 @@ full search with the half unit. The ripple case is 50 mV at 1 MHz on vdd with
    * - tt
      - 100.00%
      - 100.00%
-     - 0.672 mV
+     - 0.671 mV
      - 0.74%
-     - -46.9 dBc
-     - 93 uV
+     - -46.5 dBc
+     - 95 uV
    * - ss_cold
      - 100.00%
      - 100.00%
-     - 0.756 mV
+     - 0.757 mV
      - 0.74%
-     - -45.8 dBc
-     - 104 uV
+     - -50.8 dBc
+     - 57 uV
    * - ss_hot
      - 100.00%
      - 100.00%
      - 0.772 mV
      - 0.74%
-     - -42.9 dBc
-     - 148 uV
+     - -45.0 dBc
+     - 113 uV
    * - ff_cold
      - 100.00%
      - 100.00%
-     - 0.618 mV
+     - 0.617 mV
      - 0.74%
-     - -50.9 dBc
-     - 58 uV
+     - -47.3 dBc
+     - 87 uV
 
-6  Status
+6  Layout
 ---------
 
-The figures above are schematic figures. The layout of fdccii, subtractor and
-gain_res, the extracted resimulation and the area are not done.
-signoff/pending lists every open item.
+fdccii, subtractor and gain_res are drawn by Magic Tcl scripts from the
+kit's generators. The table gives their sizes from the run of section 3,
+where each passed DRC in the kit's KLayout deck and in Magic's rules, LVS
+and its own row on the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um²)
+     - Extracted wiring (fF)
+   * - fdccii
+     - 71,477
+     - 5,686
+   * - subtractor
+     - 46,777
+     - 2,788
+   * - gain_res
+     - 2,441
+     - 82
+
+The pictures below show the three cells.
+
+.. image:: figures/layout_fdccii.png
+
+.. image:: figures/layout_subtractor.png
+
+.. image:: figures/layout_gain_res.png
+
+7  Status
+---------
+
+signoff/pending lists every open item: the reset order on an aborted
+calibration, the noise goal, the wire-load estimates inside trim_dac and
+comparator, and the later work.

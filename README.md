@@ -9,11 +9,12 @@ its own input offset each time it leaves reset.
 
 The input difference is copied by a fully differential second-generation
 current conveyor (FDCCII) onto RX between its X+ and X- terminals. The X
-currents are copied to the Z outputs, and a current subtractor turns their
-difference into a current through RL, which returns to vref. The gain is
-2RL/RX, with RX = 2 kOhm and RL = 10 kOhm of one res_high_po unit. A
-common-mode input moves both X terminals together and drives no current
-through RX, so the rejection does not rest on resistor matching.
+currents are copied to the Z outputs, and a current subtractor of two
+wide-swing Wilson mirrors and a PMOS turnaround turns their difference into a
+current through RL, which returns to vref. The gain is 2RL/RX, with
+RX = 2 kOhm and RL = 10 kOhm of one res_high_po unit. A common-mode input
+moves both X terminals together and drives no current through RX, so the
+rejection does not rest on resistor matching.
 
 ```
  inp ── input_switch ── Y+ ┐            ┌── X+ ── RX ── X- ──┐
@@ -31,6 +32,10 @@ trim DAC at the Z nodes against a preamp and StrongARM comparator. A half unit
 then centres the residual, the inputs are reconnected and done is asserted,
 12 clock cycles after release with a 1 MHz clock.
 
+The conveyor, the subtractor and the gain resistors are drawn in Magic, and
+every bench simulates their extracted netlists. The other leaves are
+simulated from their schematics.
+
 The architecture follows the current-mode instrumentation amplifier of
 S. Ahmadi and S. J. Azhari, "Design of a current-mode instrumentation
 amplifier with very high CMRR, wide bandwidth, low power and a new structure
@@ -41,19 +46,20 @@ calibration and the sky130A devices.
 ## 2 Blocks
 
 The analog blocks are xschem leaf cells joined by a hand-written SPICE top
-level. Four leaves are typed out by the short Python script beside them.
+level. Four leaves are typed out by the short Python script beside them, and
+three are drawn by the Magic Tcl script named in the last column.
 
-| Block | Source | Function |
-|---|---|---|
-| bias | cells/bias.sch | 10 uA bench input, plain 5 uA copies to every block |
-| input_switch | cells/input_switch.sch | lvt series gates (conn) and shunt gate (zero) |
-| fdccii | cells/fdccii.py, .sch | lvt input pairs, folded cascode, class-AB X and Z with NMOS-side translinear control |
-| gain_res | cells/gain_res.sch | RX (2 units) and RL (10 units), with dummies |
-| subtractor | cells/subtractor.py, .sch | cascode I_B sources, wide-swing Z mirrors, lvt turnaround into out |
-| trim_dac | cells/trim_dac.py, .sch | cascoded 0.6 uA units, weights 1 to 16 and a half unit, steered by trim5 |
-| comparator | cells/comparator.py, .sch | preamp, StrongARM latch and SR latch, unpowered after calibration |
-| tinyshunt | spice/tinyshunt.spice | top level, sense inputs tied to X at the RX terminals |
-| cal_sar | rtl/cal_sar.sv | reset synchroniser, sequence and search, co-simulated through d_cosim |
+| Block | Source | Function | Layout |
+|---|---|---|---|
+| bias | cells/bias.sch | 10 uA bench input, plain 5 uA copies to every block | |
+| input_switch | cells/input_switch.sch | lvt series gates (conn) and shunt gate (zero) | |
+| fdccii | cells/fdccii.py, .sch | lvt input pairs, folded cascode, class-AB X and Z with NMOS-side translinear control | layout/fdccii.tcl |
+| gain_res | cells/gain_res.sch | RX (2 units) and RL (10 units), with dummies | layout/gain_res.tcl |
+| subtractor | cells/subtractor.py, .sch | cascode I_B sources, wide-swing lvt Wilson mirrors with level shifts, lvt turnaround into out | layout/subtractor.tcl |
+| trim_dac | cells/trim_dac.py, .sch | cascoded 0.6 uA units, weights 1 to 16 and a half unit, steered by trim5 | |
+| comparator | cells/comparator.py, .sch | preamp, StrongARM latch and SR latch, unpowered after calibration | |
+| tinyshunt | spice/tinyshunt.spice | top level, sense inputs tied to X and Z, wiring estimates between cells | |
+| cal_sar | rtl/cal_sar.sv | reset synchroniser, sequence and search, co-simulated through d_cosim | |
 
 ## 3 Ports
 
@@ -73,30 +79,56 @@ Two datasheet conditions apply. vref must be fed through 10 ohm or less,
 because its source sits in series with RL, and rst_n may be released no sooner
 than 5 us after vdd is valid.
 
-## 4 Results
+## 4 Layout
+
+fdccii and subtractor are rows of units from the kit's device generators,
+each unit some fingers of one device in its own tap ring. Matched pairs are
+interleaved ABBA along a row, and every terminal rises on metal3 to a metal4
+track in the channel above its row. layout/lib.tcl places and routes the
+rows, and it reads device sizes and nets from the xschem netlist. gain_res is
+one array of 14 res_high_po_5p73 units, D L L X L L L L L L X L L D, with
+every strap at the full head width and xp and xn labelled on the RX heads.
+Each drawn cell has its own configuration (signoff/CELL.toml), where DRC in
+the kit's KLayout deck and Magic's rules, LVS and one row on the block alone
+are checked on the extraction. The figures below are from the run of
+section 5.
+
+| Cell | Area (um²) | Extracted wiring (fF) | Own row | Worst figure |
+|---|---|---|---|---|
+| fdccii | 71,477 | 5,686 | copy_error, at most 2.8% | 0.770%, ss_cold, sample 7 |
+| subtractor | 46,777 | 2,788 | sub_gain_error, within ±1.8% | +1.475%, ff_cold, sample 6 |
+| gain_res | 2,441 | 82 | gain_res_ratio, within ±1% | -0.467%, ff_cold, sample 6 |
+
+The RX path holds 0.425 ohm of strap metal, counted by layout/gain_res.tcl
+(doc/design_notes.rst, section 4). Pictures of the three cells are in
+doc/figures.
+
+## 5 Results
 
 The table gives the worst figure of every row over its corners, common-mode
-points and mismatch samples, from one whole `signoff run` of commit 9f15e95 on
-a clean clone (`bash .ci/run`, 8 minutes on 8 cores). Every analog figure is
-from the schematic, because no block is drawn yet. The rows that the
-specification states after extraction (gain, bandwidth, CMRR, PSRR) are
-therefore still open, although the run ended in `SIGNOFF PASS`.
+points and mismatch samples, from one whole `signoff run` of commit d4e19b3
+on a clean clone (`bash .ci/run`, 27.5 minutes on 8 cores, every
+configuration `SIGNOFF PASS`). fdccii, subtractor and gain_res are simulated
+from their extraction (capacitance only) and the other leaves from their
+schematics, which the sign-off reports as "met on the schematic".
 
 | Row | Limit | Worst figure | Where | Margin | Source |
 |---|---|---|---|---|---|
-| gain_100k | 9.7 to 10.3 V/V | 9.885 V/V | ss_cold, vcm 0.7 V, sample 4 | 0.19 V/V | schematic |
-| bw_3db | at least 2 MHz | 2.97 MHz | ss_hot, vcm 0.7 V, sample 1 | 0.97 MHz | schematic |
-| cmrr_dc | at least 70 dB | 73.5 dB | ss_cold, sample 10 | 3.5 dB | schematic |
-| psrr_1m | at least 30 dB | 47.6 dB | ss_hot, vcm 1.1 V, sample 6 | 17.6 dB | schematic |
-| offset_cal | within ±1.5 mV | 0.430 mV | ss_hot, vcm 1.1 V, sample 1 | 1.07 mV | schematic |
-| cal_time | at most 16 us | 11.50 us | every corner | 4.5 us | schematic |
-| power | at most 0.6 mW | 0.555 mW | tt | 0.045 mW | schematic |
-| function_tt | 9.7 to 10.3 V/V | 9.976 V/V | tt | 0.28 V/V | schematic |
-| function_corners | 9.7 to 10.3 V/V | 9.955 V/V | ss_hot, vcm 0.7 V | 0.26 V/V | schematic |
-| loop_pm | at least 45 deg | 62.3 deg | ss_cold, vcm 1.1 V | 17.3 deg | schematic |
-| startup | at most 10 us | 4.20 us | ss_cold | 5.8 us | schematic |
-| model_gain | at most 1% | 0.016% | ff_cold | 0.98% | model against schematic |
-| logic_bench | 0 failures | 0 of 32212 checks | Icarus | | RTL |
+| gain_100k | 9.7 to 10.3 V/V | 9.888 V/V | ss_cold, vcm 0.7 V, sample 1 | 0.19 V/V | extracted core |
+| bw_3db | at least 2 MHz | 2.94 MHz | ss_hot, vcm 0.7 V, sample 1 | 0.94 MHz | extracted core |
+| cmrr_dc | at least 70 dB | 75.2 dB | ss_cold, sample 10 | 5.2 dB | extracted core |
+| psrr_1m | at least 30 dB | 50.8 dB | ss_hot, vcm 0.7 V, sample 3 | 20.8 dB | extracted core |
+| offset_cal | within ±1.5 mV | 0.371 mV | ss_cold, vcm 0.7 V, sample 2 | 1.13 mV | extracted core |
+| cal_time | at most 16 us | 11.50 us | every corner | 4.5 us | extracted core |
+| power | at most 0.6 mW | 0.573 mW | tt | 0.027 mW | extracted core |
+| function_tt | 9.7 to 10.3 V/V | 9.965 V/V | tt | 0.26 V/V | extracted core |
+| function_corners | 9.7 to 10.3 V/V | 9.947 V/V | ss_hot, vcm 0.7 V | 0.25 V/V | extracted core |
+| loop_pm | at least 45 deg | 53.0 deg | ff_cold, vcm 1.1 V | 8.0 deg | extracted core |
+| wilson_pm | at least 45 deg | 57.9 deg | ff_cold, vcm 0.7 V, -40 mV | 12.9 deg | extracted core |
+| startup | at most 10 us | 4.62 us | ss_cold | 5.4 us | extracted core |
+| comparator_offset | within ±3 mV at out | -1.22 mV | ss_hot, sample 5 | 1.78 mV | schematic |
+| model_gain | at most 1% | 0.028% | ss_cold | 0.97% | model against transistors |
+| logic_bench | 0 failures | 0 | Icarus | | RTL |
 | logic_reset | 0 unknown outputs | 0 | Icarus | | RTL |
 | flow_route | 0 violations | 0 | sky130hd | | routed netlist |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 47.0 ns, 0.807 ns | slow, 5% derate | | routed netlist |
@@ -106,45 +138,53 @@ The printed rows of the same run are listed below.
 
 | Row | Goal | Figure | Where | Source |
 |---|---|---|---|---|
-| offset_raw | printed | -3.42 to +0.74 mV | 32 runs, worst at ss_cold, vcm 1.1 V, sample 1 | schematic |
-| cmrr_dc_stretch | at least 90 dB | 73.5 dB, missed | ss_cold, sample 10 | schematic |
-| noise_in | at most 30 uV | 42.2 uV, missed | tt, estimated from .noise | schematic |
+| offset_raw | printed | -2.36 to +4.17 mV | 32 runs | extracted core |
+| cmrr_dc_stretch | at least 90 dB | 75.2 dB, missed | ss_cold, sample 10 | extracted core |
+| noise_in | at most 30 uV | 41.9 uV, missed | tt, estimated from .noise | extracted core |
 
-All three planted faults were caught in that run: the series PMOS gates on
-the wrong control (function_tt), an extra finger on the Z- output mirror
-(gain_100k, and the model's gain moves with it) and an inverted sign bit
-(logic_bench). One whole-circuit run at tt takes 36 s of CPU on one thread.
-`make crossings` on commit d464050, whose circuits are the same, met every
-row at six crossings of the ranges (doc/design_notes.rst, section 2).
+All four planted faults were caught in that run, the layout fault in two
+configurations. In the whole amplifier, the
+series PMOS gates on the wrong control failed function_tt, the decimal slip
+on the trim DAC's bias sink failed power (0.856 mW, and the model's LSB moves
+with it), a fifth finger on the output device of the Z- Wilson pair failed
+gain_100k (11.07 to 11.34 V/V) and an inverted sign bit failed logic_bench.
+In the subtractor's own run the same fifth finger failed LVS. One whole-circuit
+transient at tt takes about 215 s of CPU on one thread with the core
+extracted, against 36 s on the schematic. `make crossings` met every row,
+the block rows included, at six crossings of the ranges
+(doc/design_notes.rst, section 2).
 
-## 5 Building and testing
+## 6 Building and testing
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
-xschem, ngspice 45 with vlnggen, Verilator, Icarus Verilog, Yosys and
-OpenROAD, with OpenROAD-flow-scripts in $FLOW_HOME and the sky130A PDK under
-$PDK_ROOT. The model and its tests need Python 3 with numpy, scipy and
-pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off,
-and only while signoff/pending holds no row. `SIGNOFF OPEN` means that every
-failure is listed in signoff/pending.
+xschem, Magic, netgen, KLayout, ngspice 45 with vlnggen, Verilator, Icarus
+Verilog, Yosys and OpenROAD, with OpenROAD-flow-scripts in $FLOW_HOME and the
+sky130A PDK under $PDK_ROOT. The model and its tests need Python 3 with
+numpy, scipy and pytest. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off, and only while signoff/pending holds no row.
+`SIGNOFF OPEN` means that every failure is listed in signoff/pending.
 
 The whole-circuit bench at the typical corner:
 
     make sim BENCH=whole CORNER=tt
 
-The tests, which build everything from source, run the model's unit tests
-and then the whole sign-off:
+The tests, which build everything from source (netlists, layouts and the
+co-simulation library), run the model's unit tests and then `signoff run` on
+each drawn cell's configuration and on the whole amplifier, in that order:
 
     make test
 
-.ci/run installs the packages that CI needs and calls `make test`. The long
-model records (calibration yield over 20,000 mismatch samples and the output
-spectrum under 1 MHz supply ripple) are made by `make yield`, outside CI.
+.ci/run installs the packages that CI needs and calls `make test`. Three
+longer records are make targets outside CI. `make yield` gives the model's
+calibration yield over 20,000 mismatch samples and the output spectrum under
+1 MHz supply ripple, `make crossings` runs the benches at the crossings of the
+ranges, and `make figures` redraws the PNG files in doc/figures, which needs
+matplotlib and the Python that carries the klayout module ($PYTHON_EXE).
 
-## 6 Open items
+## 7 Open items
 
 Every part of the specification that is not built yet stands in
-signoff/pending with its reason: the layout of fdccii, subtractor and
-gain_res, the resimulation of the extracted netlist, the layout fault, the
-block benches and each block's own run at the crossings of the ranges, the
-plots of the datasheet and the area. Design failures met so far are in doc/design_notes.rst, and the review
-of the plan is in doc/design_review.rst.
+signoff/pending with its reason: the reset order on an aborted calibration,
+the noise budget, the wire-load estimates inside trim_dac and comparator, and
+the later work. Design failures met so far are in doc/design_notes.rst, and
+the review of the plan is in doc/design_review.rst.
