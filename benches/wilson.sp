@@ -33,7 +33,7 @@ xdut vdd 0 inp inn vref ibias out vdd 0 sign code code code code code code 0 0 c
 cload out 0 2p
 
 * Each Wilson is broken at its sense input, which carries the level-shift
-* gate and the lead capacitor CL to g, so the load there is no bare gate. A
+* gate and the phase-lead capacitor CL to g, so the load there is no bare gate. A
 * voltage and a current injection are combined (Middlebrook's double
 * injection), which is exact whatever the loads on the two sides.
 vinj_p zsp zp dc 0 ac 1

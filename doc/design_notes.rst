@@ -180,14 +180,14 @@ corner named.
    level shift.
 
 1.27  Light-side margin lost to the Wilson cascodes
-   With the lead capacitor and the 160/2 cascodes, the lightly loaded side
+   With the phase-lead capacitor and the 160/2 cascodes, the lightly loaded side
    (about 7 uA at ff_cold) kept only 38.8 degrees. The cascode's 1.8 pF at
    0.2 mS put a pole near 16 MHz. The cascodes are now 80/1, which with 5 pF
    gives at least 58.1 degrees over the 24 runs of the wilson row
    (schematic).
 
 1.28  Wilson margin misread by voltage injection
-   Once the lead capacitor loads the sense input, it is no longer a bare
+   Once the phase-lead capacitor loads the sense input, it is no longer a bare
    gate, and a single voltage injection read 117.8 degrees where the loop
    had 72.0. The wilson bench now combines a voltage and a current injection
    at the break (double injection), which holds whatever the loading.
@@ -359,7 +359,7 @@ degrees against the 45 of the row.
    the plan's 0.95 to 1.02 V. The conveyor's Z copy, not the trim DAC, is
    then the lowest ceiling, and it loses about 0.45% there. The pair's drain
    level falls to 0.245 V at ff_cold with 73 uA, below the planned 0.30 V,
-   and still 0.10 V above its Vdsat. Each Wilson needs a 5 pF lead capacitor
+   and still 0.10 V above its Vdsat. Each Wilson needs a 5 pF phase-lead capacitor
    as well as the 2 pF at Z (note 1.26). The Wilson sense inputs zsp and zsn
    are subtractor ports, tied to zp and zn at the top level like the
    conveyor's sp and sn, so the wilson bench can break both loops. With Z

@@ -168,7 +168,7 @@ calculation. The table lists its cases.
        at Z it crosses near 52 MHz with 36 degrees at 66 uA, and neither
        loop_pm nor the ac and whole benches would see it.
      - stability, unseen
-     - 2 pF at each Z and a 5 pF lead capacitor around each level shift
+     - 2 pF at each Z and a 5 pF phase-lead capacitor around each level shift
        (design notes, 1.26 and 1.27). A bench breaks both Wilsons at their
        sense inputs by double injection.
      - wilson_pm, 45 degrees or more at every corner, both ends of vcm,
