@@ -2,11 +2,10 @@
 * ----------------------------------------------------------------------------
 .include build/netlist/bias.spice
 
-* vz lies between the Z level of the cascode mirrors (0.63 to 0.86 V) and that
-* of the Wilson inputs (0.95 to 1.02 V). The copy gain moves by under 0.05%
-* from 0.75 to 1.0 V.
+* Z held at the Wilson input level at rest, 1.04 V at tt to 1.15 V at
+* ss_cold. It reaches 1.22 V at full scale, where the copy loses about 0.45%.
 .param vcm = 0.9
-.param vz  = 0.9
+.param vz  = 1.05
 
 * supply through a bond wire, bias from the bias cell
 vsupply supply 0 {vdd}

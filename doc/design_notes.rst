@@ -246,6 +246,13 @@ corner named.
    at tt, with the model bench and its gain agreement unchanged
    (signoff sim at tt on a patched copy, extracted fdccii and gain_res).
 
+1.36  Copy gain judged at the old Z level
+   The copy-gain bench first held Z at 0.9 V, the level of the cascode
+   mirrors that the Wilson mirrors replaced, while Z now rests at 1.04 to
+   1.15 V. The bench now holds Z at 1.05 V. The worst copy error of its row
+   moved from 0.770% to 0.743% (10 samples at ss_cold), and with Z at 1.22 V,
+   the full-scale level at ss_cold, it was 0.663%.
+
 2  Crossings of the ranges
 --------------------------
 
@@ -325,8 +332,9 @@ point. The table gives the worst figure at each point.
      - +0.03
      - -0.05
 
-The copy error of the conveyor stayed under 0.004% and the gain_res ratio
-was exact at every point, since neither has mismatch in this run. The
+The copy error of the conveyor stayed under 0.06% with Z held at 1.05 V
+(note 1.36), and the gain_res ratio was exact
+at every point, since neither has mismatch in this run. The
 comparator offset is the centre of the search's last 0.1 mV bin. The
 crossing of fs at 1.89 V and -20 C has the least follower margin, 48.9
 degrees against the 45 of the row.
@@ -432,4 +440,3 @@ It put each terminal at a corner of its head, so it lumps head and strap
 together, and after the shared head terms are taken out it gives about
 0.50 ohm for the RX strap and 0.37 ohm per hop, near the counts above. The
 configurations stay capacitance-only.
-
