@@ -67,7 +67,7 @@ vdd is valid, so that the amplifier has settled before the sign decision.
 3  Electrical characteristics
 -----------------------------
 
-The figures come from `signoff run signoff/tinyshunt.toml` on commit d4e19b3,
+The figures come from `signoff run signoff/tinyshunt.toml` on commit caff5ff,
 run by `bash .ci/run` on a clean clone. Mismatch uses 10 fixed samples for
 the gain, bandwidth, CMRR, PSRR and comparator rows and 4 for the offset.
 "Extracted" means that fdccii, subtractor and gain_res come from their
@@ -153,7 +153,7 @@ layout and the other leaves from their schematics.
      - extracted
 
 The gain response at the typical corner is shown below, from `make figures`
-on the same commit.
+on commit d4e19b3, whose circuits are those of the run.
 
 .. image:: figures/gain_response.png
 
@@ -209,8 +209,8 @@ cmp_out low.
 
 The Python model takes its parameters from block benches at each corner and
 agrees with the transistors on gain within 0.028% (model_gain row of the run
-in section 3). `make yield` on commit d4e19b3, with the core extracted, gave the
-records below, from
+in section 3). `make yield` on commit d4e19b3, with the core extracted and the same
+circuits, gave the records below, from
 20,000 model samples per corner with the sigma budgets of the design and the
 full search with the half unit. The ripple case is 50 mV at 1 MHz on vdd with
 20 mV at 10 kHz on the input.

@@ -95,7 +95,7 @@ section 5.
 
 | Cell | Area (um²) | Extracted wiring (fF) | Own row | Worst figure |
 |---|---|---|---|---|
-| fdccii | 71,477 | 5,686 | copy_error, at most 2.8% | 0.770%, ss_cold, sample 7 |
+| fdccii | 71,477 | 5,686 | copy_error, at most 2.8% | 0.743%, ss_cold, sample 7 |
 | subtractor | 46,777 | 2,788 | sub_gain_error, within ±1.8% | +1.475%, ff_cold, sample 6 |
 | gain_res | 2,441 | 82 | gain_res_ratio, within ±1% | -0.467%, ff_cold, sample 6 |
 
@@ -106,9 +106,11 @@ doc/figures.
 ## 5 Results
 
 The table gives the worst figure of every row over its corners, common-mode
-points and mismatch samples, from one whole `signoff run` of commit d4e19b3
-on a clean clone (`bash .ci/run`, 27.5 minutes on 8 cores, every
-configuration `SIGNOFF PASS`). fdccii, subtractor and gain_res are simulated
+points and mismatch samples, from one whole `signoff run` of commit caff5ff
+on a clean clone (`bash .ci/run`, 39 minutes on 8 cores, every
+configuration `SIGNOFF PASS`). That is over the 30 minutes that CI aims at.
+The same circuits on commit d4e19b3 took 27.5 minutes, and the whole bench,
+41 transients of about 215 CPU seconds each, is most of either run. fdccii, subtractor and gain_res are simulated
 from their extraction (capacitance only) and the other leaves from their
 schematics, which the sign-off reports as "met on the schematic".
 
