@@ -1,5 +1,5 @@
 # ============================================================================
-# test_model.py    raw reader, measurements and model equations
+# test_model.py    measurements and model equations
 # ============================================================================
 import os
 import sys
@@ -12,47 +12,7 @@ sys.path.insert(0, ROOT)
 
 from model.measure import MeasureError, cmrr_db, error_pct, gain, offset, worst, worst_distance  # noqa: E402
 from model.ngspice import Corner, SimulationError  # noqa: E402
-from model.raw import RawError, read_plot, read_raw  # noqa: E402
 from model.tinyshunt_model import TinyshuntModel, successive_approximation  # noqa: E402
-
-sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
-from make_raw_cases import write_cases  # noqa: E402
-
-
-@pytest.fixture(scope="module")
-def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("raw_cases")
-    write_cases(str(folder))
-    return folder
-
-
-# ----------------------------------------------------------------------------
-# raw reader
-# ----------------------------------------------------------------------------
-def test_binary_ac_values(cases):
-    plot = read_plot(str(cases / "ac_binary.raw"))
-    assert plot.complex
-    assert np.allclose(np.real(plot.scale), [1e3, 1e5, 1e7])
-    assert plot["v(out)"][1] == pytest.approx(9.95 - 0.5j)
-
-
-def test_ascii_op_values(cases):
-    plot = read_plot(str(cases / "op_ascii.raw"))
-    assert plot["i(v1)"][0] == pytest.approx(-1e-3)
-    assert plot["V(A)"][0] == pytest.approx(1.0)
-
-
-@pytest.mark.parametrize("name", ["empty.raw", "truncated_binary.raw", "truncated_ascii.raw",
-                                  "garbled_ascii.raw", "missing.raw"])
-def test_bad_raw_fails(cases, name):
-    with pytest.raises(RawError):
-        read_raw(str(cases / name))
-
-
-def test_unknown_vector_fails(cases):
-    with pytest.raises(RawError):
-        read_plot(str(cases / "op_ascii.raw"))["v(b)"]
-
 
 
 # ----------------------------------------------------------------------------

@@ -162,7 +162,8 @@ The project needs these tools on the PATH: `signoff` (the sign-off command),
 xschem, Magic, netgen, KLayout, ngspice 45 with vlnggen, Verilator, Icarus
 Verilog, Yosys and OpenROAD, with OpenROAD-flow-scripts in $FLOW_HOME and the
 sky130A PDK under $PDK_ROOT. The model and its tests need Python 3 with
-numpy, scipy and pytest. Only a last line of `SIGNOFF PASS` from
+numpy, scipy, pytest and spicelib (which reads the raw files). Only a last
+line of `SIGNOFF PASS` from
 `signoff run` is signed off, and only while signoff/pending holds no row.
 `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
 
