@@ -26,11 +26,13 @@ cload out 0 2p
 .control
 * differential gain at mid common mode
 dc vdiff -0.01 0.01 0.02
+write cmrr_dm.raw v(out)
 let gain_dm = (v(out)[1] - v(out)[0]) / 0.02
 set gain_dm_value = "$&gain_dm"
 
 * worst common-mode slope over 0.7 to 1.1 V, in 25 mV steps
 dc vcm 0.7 1.1 0.025
+write cmrr_cm.raw v(out)
 let gain_dm = $gain_dm_value
 let slope = abs(v(out)[1,16] - v(out)[0,15]) / 0.025
 let gain_cm = vecmax(slope)

@@ -26,6 +26,8 @@ cload out 0 2p
 
 .control
 noise v(out) vdiff dec 20 1k 1meg 1
+setplot noise1
+write noise_density.raw inoise_spectrum onoise_spectrum
 setplot noise2
 let noise_uv_rms = inoise_total * 1e6
 echo "noise_uv_rms = $&noise_uv_rms"

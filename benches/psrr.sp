@@ -1,4 +1,4 @@
-* psrr.sp    input-referred supply rejection at 1 MHz
+* psrr.sp    input-referred supply rejection, figure at 1 MHz
 * ----------------------------------------------------------------------------
 .include spice/tinyshunt.spice
 
@@ -26,13 +26,17 @@ xdut vdd 0 inp inn vref ibias out vdd 0 0 0 0 0 0 0 0 0 0 cmp_out tinyshunt
 cload out 0 2p
 
 .control
-ac lin 1 1meg 1meg
-let gain_dm = vm(out)
+* Both sweeps have a point at 1 MHz, where the figure is read, and their raw
+* files give the datasheet's curve.
+ac dec 10 1k 100meg
+write psrr_dm.raw v(out)
+meas ac gain_dm find vm(out) at=1meg
 set gain_dm_value = "$&gain_dm"
 alter @vdiff[acmag] = 0
 alter @vsupply[acmag] = 1
-ac lin 1 1meg 1meg
-let gain_supply = vm(out)
+ac dec 10 1k 100meg
+write psrr_supply.raw v(out)
+meas ac gain_supply find vm(out) at=1meg
 let gain_dm = $gain_dm_value
 let psrr_1m_db = 20 * log10(gain_dm / gain_supply)
 echo "gain_dm_1m = $&gain_dm"
