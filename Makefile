@@ -16,7 +16,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 DRAWN    := $(filter-out lib,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists layout cosim tools sim test signoff model-test yield crossings figures logic flow clean
+.PHONY: all netlists layout cosim tools sim test signoff model-test yield crossings plots logic flow clean
 
 all: netlists layout cosim
 
@@ -133,15 +133,19 @@ yield: all
 crossings: all
 	signoff run tests/crossings.toml
 
-# Datasheet figures at the typical corner, outside CI. The PNG files in
-# doc/figures are written by this target and committed.
+# Datasheet plots, outside CI. The PNG files in doc/figures are written by
+# this target and committed. Every bench runs into its own folder, because
+# each signoff sim empties the folder that it writes.
 PYTHON_EXE ?= python3
+PLOTS      := build/plots
+PLOT_RUN   := $(shell git rev-parse --short HEAD 2>/dev/null)
 
-figures: all
-	signoff sim $(CONFIG) ac --corner tt --samples 0
-	signoff sim $(CONFIG) whole --corner tt --samples 0
-	python3 doc/figures/curves.py build/signoff/tinyshunt.sim.ac/spec/ac/tt/ac_response.raw \
-	  build/signoff/tinyshunt.sim.whole/spec/whole/tt/calibration.raw doc/figures
+plots: all yield
+	signoff sim $(CONFIG) ac psrr --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --at vcm=0.9 --out $(PLOTS)/sweeps
+	signoff sim $(CONFIG) cmrr --corner tt,ss_cold,ss_hot,ff_cold --out $(PLOTS)/cmrr
+	signoff sim $(CONFIG) noise whole --corner tt --samples 0 --at vcm=0.9 --out $(PLOTS)/single
+	python3 doc/figures/curves.py --sweeps $(PLOTS)/sweeps --cmrr $(PLOTS)/cmrr --single $(PLOTS)/single \
+	  --model build/model --run $(PLOT_RUN) doc/figures
 	$(PYTHON_EXE) doc/figures/layouts.py build/gds doc/figures $(DRAWN)
 
 test: model-test signoff
