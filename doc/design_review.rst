@@ -151,6 +151,40 @@ calculation. The table lists its cases.
      - Severity
      - Fix
      - Covered by
+   * - L1
+     - The specification names Wilson mirrors in the current subtractor, and
+       the plan had wide-swing cascode mirrors at the Z nodes.
+     - departs from the specification
+     - Each Z mirror is a Wilson whose output device's gate is driven from
+       the input node through an lvt level shift, with the matched pair at
+       equal Vds (design notes, 3.1).
+     - sub_gain_error at every corner, gain_100k, function_corners,
+       wilson_pm
+   * - L2
+     - Extraction adds capacitance on the drive, buffer and X nets, where the
+       schematic bandwidth had 0.97 MHz of margin.
+     - bandwidth
+     - The drive, buffer and X nets are short metal4 tracks over their rows.
+       The extracted bandwidth is within 0.25 MHz of the schematic's.
+     - bw_3db on the extracted core at every corner with mismatch
+   * - L3
+     - CI signed off one configuration, while each drawn block brings its
+       own.
+     - drawn blocks unsigned
+     - `make signoff` runs `signoff run` on every configuration in signoff/
+       and fails if any run fails.
+     - the CI log
+   * - L4
+     - At +40 mV out sits at 1.3 V under the turnaround's output stack, and
+       at -40 mV at 0.5 V over the Z- Wilson output, with tens of millivolts
+       to spare.
+     - gain at the ends of the range
+     - The operating points were read at ss_cold and ff_cold, both ends of
+       vcm and ±40 mV, on the schematic of commit 51eff23. Every device of
+       the out stack keeps Vds above Vdsat. The tightest are MPT2 with
+       26 mV at ff_cold, +40 mV and 54 uA, and MNN2C with 119 mV at
+       ss_cold, -40 mV.
+     - function_corners on the extracted core
    * - R12
      - The circuit fault that moves a model figure patched the subtractor's
        schematic. Once the subtractor is drawn, every bench simulates its
