@@ -143,8 +143,10 @@ PLOT_RUN   := $(shell git rev-parse --short HEAD 2>/dev/null)
 plots: all yield
 	signoff sim $(CONFIG) ac psrr --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --at vcm=0.9 --out $(PLOTS)/sweeps
 	signoff sim $(CONFIG) cmrr --corner tt,ss_cold,ss_hot,ff_cold --out $(PLOTS)/cmrr
-	signoff sim $(CONFIG) noise whole --corner tt --samples 0 --at vcm=0.9 --out $(PLOTS)/single
-	python3 doc/figures/curves.py --sweeps $(PLOTS)/sweeps --cmrr $(PLOTS)/cmrr --single $(PLOTS)/single \
+	signoff sim $(CONFIG) noise --corner tt --samples 0 --out $(PLOTS)/noise
+	signoff sim $(CONFIG) whole --corner tt --samples 0 --at vcm=0.9 --out $(PLOTS)/whole
+	python3 doc/figures/curves.py --sweeps $(PLOTS)/sweeps --cmrr $(PLOTS)/cmrr --noise $(PLOTS)/noise \
+	  --whole $(PLOTS)/whole \
 	  --model build/model --run $(PLOT_RUN) doc/figures
 	$(PYTHON_EXE) doc/figures/layouts.py build/gds doc/figures $(DRAWN)
 

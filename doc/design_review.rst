@@ -164,8 +164,9 @@ calculation. The table lists its cases.
      - Extraction adds capacitance on the drive, buffer and X nets, where the
        schematic bandwidth had 0.97 MHz of margin.
      - bandwidth
-     - The drive, buffer and X nets are short metal4 tracks over their rows.
-       The extracted bandwidth is within 0.25 MHz of the schematic's.
+     - Every net rises on metal3 to a metal4 track in the channel above its
+       row, so no net crosses the cell. The extracted bandwidth is 0.23 MHz
+       under the schematic's (README, section 5).
      - bw_3db on the extracted core at every corner with mismatch
    * - L3
      - CI signed off one configuration, while each drawn block brings its

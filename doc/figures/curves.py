@@ -119,8 +119,8 @@ def cmrr(folder, target, run):
 # ----------------------------------------------------------------------------
 # noise
 # ----------------------------------------------------------------------------
-def noise(single, target, run):
-    plot = raw_of(single, "noise", "tt", "noise_density.raw")
+def noise(folder, target, run):
+    plot = raw_of(folder, "noise", "tt", "noise_density.raw")
     frequency = np.real(plot.scale)
     density = np.real(plot["inoise_spectrum"])
     figure, axis = plt.subplots(figsize=SIZE)
@@ -135,8 +135,8 @@ def noise(single, target, run):
 # ----------------------------------------------------------------------------
 # calibration transient
 # ----------------------------------------------------------------------------
-def calibration(single, target, run):
-    plot = raw_of(single, "whole", "tt", "calibration.raw")
+def calibration(folder, target, run):
+    plot = raw_of(folder, "whole", "tt_vcm_0.9", "calibration.raw")
     time = np.real(plot.scale) * 1e6
     error = np.real(plot["v(out)"] - plot["v(vref)"])
     done = np.real(plot["v(done)"])
@@ -182,7 +182,8 @@ def main():
     parser = argparse.ArgumentParser(description="datasheet plots")
     parser.add_argument("--sweeps", required=True, help="signoff sim folder of ac and psrr at every corner")
     parser.add_argument("--cmrr", required=True, help="signoff sim folder of cmrr with mismatch samples")
-    parser.add_argument("--single", required=True, help="signoff sim folder of noise and whole at tt")
+    parser.add_argument("--noise", required=True, help="signoff sim folder of noise at tt")
+    parser.add_argument("--whole", required=True, help="signoff sim folder of whole at tt")
     parser.add_argument("--model", required=True, help="folder of make yield")
     parser.add_argument("--run", required=True, help="commit of the run")
     parser.add_argument("target")
@@ -192,8 +193,8 @@ def main():
         gain_response(arguments.sweeps, arguments.target, run)
         psrr(arguments.sweeps, arguments.target, run)
         cmrr(arguments.cmrr, arguments.target, run)
-        noise(arguments.single, arguments.target, run)
-        calibration(arguments.single, arguments.target, run)
+        noise(arguments.noise, arguments.target, run)
+        calibration(arguments.whole, arguments.target, run)
         offset_yield(arguments.model, arguments.target, run)
     except (RawError, PlotError, OSError, ValueError, KeyError) as error:
         print(f"curves: {error}", file=sys.stderr)
