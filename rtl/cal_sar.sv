@@ -47,7 +47,7 @@ module cal_sar (
     // Sequence and search
     // ------------------------------------------------------------------
 
-    // Every flop resets to 0 and conn is taken from an inverted flop, so the
+    // Every flop resets to 0 and conn is decoded from flops at 0, so the
     // outputs already hold their reset levels in a two-state simulator that
     // starts from zero before any reset edge is seen.
     always_ff @(posedge clk or negedge core_rst_n) begin
@@ -118,7 +118,10 @@ module cal_sar (
     // Outputs
     // ------------------------------------------------------------------
 
-    assign conn = ~isolated;
+    // conn is held low by zero itself. An abort resets isolated and zero
+    // together, and the series switches must not close before the shunt
+    // has opened, whichever flop leaves reset first.
+    assign conn = ~isolated & ~zero;
 
     // strobe only changes on the rising edge, while ~clk is low, so the
     // gated strobe cannot glitch.
