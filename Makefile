@@ -24,7 +24,7 @@ all: netlists layout cosim
 # tool check
 # ----------------------------------------------------------------------------
 tools:
-	@for tool in xschem magic netgen ngspice verilator iverilog vvp yosys openroad signoff; do \
+	@for tool in xschem magic netgen ngspice verilator iverilog vvp yosys sta openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@for file in $(XSCHEMRC) $(MAGICRC); do \
@@ -73,19 +73,37 @@ $(COSIM): rtl/cal_sar_cosim.v rtl/cal_sar.sv | tools
 	@test -f $(COSIM) || { cat build/cosim/vlnggen.log; echo "vlnggen left no $(COSIM)" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
-# calibration logic: self-checking bench, reset test and the stock flow
+# calibration logic: self-checking bench, reset and abort tests, stock flow
 # ----------------------------------------------------------------------------
-LOGIC_BENCHES := cal_sar_tb cal_sar_reset_tb
+LOGIC_BENCHES := cal_sar_tb cal_sar_reset_tb cal_sar_abort_tb
+
+# The abort test holds cal_sar twice, as RTL and as kit cells with the slow
+# corner's delays from STA.
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_LIBS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+GATES       := build/logic/cal_sar_gates
+
+cal_sar_abort_tb_SOURCES := -gspecify -ginterconnect $(GATES).v \
+  -l $(CELL_MODELS)/primitives.v -l $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 logic: | tools
 	@rm -rf build/logic && mkdir -p build/logic
-	@for bench in $(LOGIC_BENCHES); do \
-	  iverilog -g2012 -o build/logic/$$bench.vvp rtl/cal_sar.sv tb/$$bench.sv || exit 1; \
-	  vvp -n build/logic/$$bench.vvp >build/logic/$$bench.log 2>&1 || { cat build/logic/$$bench.log; exit 1; }; \
-	  cat build/logic/$$bench.log; \
-	done
+	@RTL=rtl/cal_sar.sv LIBERTY=$(CELL_LIBS)/sky130_fd_sc_hd__tt_025C_1v80.lib NETLIST=$(GATES).v \
+	  yosys -q -l $(GATES).log -c tb/cal_sar_gates.tcl >/dev/null 2>&1 \
+	  || { cat $(GATES).log; echo "yosys failed on tb/cal_sar_gates.tcl" >&2; exit 1; }
+	@LIBERTY=$(CELL_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib NETLIST=$(GATES).v SDF=$(GATES).sdf \
+	  sta -no_init -no_splash -exit tb/cal_sar_sdf.tcl >$(GATES).sta.log 2>&1 \
+	  || { cat $(GATES).sta.log; echo "sta failed on tb/cal_sar_sdf.tcl" >&2; exit 1; }
+	@test -s $(GATES).v && test -s $(GATES).sdf || { echo "no gate netlist or SDF in build/logic" >&2; exit 1; }
+	@$(foreach bench,$(LOGIC_BENCHES), \
+	  iverilog -g2012 -o build/logic/$(bench).vvp rtl/cal_sar.sv tb/$(bench).sv $($(bench)_SOURCES) \
+	    >build/logic/$(bench).build.log 2>&1 || { cat build/logic/$(bench).build.log; exit 1; }; \
+	  vvp -n build/logic/$(bench).vvp >build/logic/$(bench).log 2>&1 || { cat build/logic/$(bench).log; exit 1; }; \
+	  cat build/logic/$(bench).log;)
 	@grep -q '^failures = [0-9]*$$' build/logic/cal_sar_tb.log
 	@grep -q '^unknown_outputs = [0-9]*$$' build/logic/cal_sar_reset_tb.log
+	@grep -q '^overlaps = [0-9]*$$' build/logic/cal_sar_abort_tb.log
+	@grep -q '^switch_unknowns = [0-9]*$$' build/logic/cal_sar_abort_tb.log
 
 flow: | tools
 	@FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) bash flow/run.sh
