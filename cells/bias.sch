@@ -48,12 +48,12 @@ C {devices/lab_pin.sym} 580 400 0 0 {name=l18 lab=ibias}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l20 lab=vss}
 T {5 uA from the subtractor PMOS diode} 640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MN6 L=2 W=2.04 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MN6 L=4 W=3.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 370 0 1 {name=l21 lab=ibp_dac}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l22 lab=ibias}
 C {devices/lab_pin.sym} 920 430 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l24 lab=vss}
-T {W 0.51 of a unit gives 2.4 uA with the narrow-width shift} 940 340 0 0 0.2 0.2 {}
+T {13 um2 at L 4 for matching, W 3.35 gives 2.4 uA with the narrow-width shift} 940 340 0 0 0.2 0.2 {}
 T {PMOS reference and sources} 0 620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP1 L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l25 lab=vdd}
