@@ -44,6 +44,10 @@ def cap(name, x, y, top, bottom, w, l, note):
     if note:
         text(note, x + 40, y - 20)
 
+def wire(name, x, y, net, femto):
+    lines.append("C {devices/capa.sym} %d %d 0 0 {name=%s m=1 value=%gf}" % (x, y, name, femto))
+    lab(x, y - 30, net); lab(x, y + 30, "vss")
+
 def res(name, x, y, p, m, b, length, note):
     lines.append("C {sky130_fd_pr/res_high_po_0p35.sym} %d %d 0 0 {name=%s L=%s model=res_high_po_0p35 spiceprefix=X mult=1}"
                  % (x, y, name, length, ))
@@ -146,6 +150,19 @@ mos("nfet_01v8", "MON", X4 + 1200, Y3 + 300, "cmp_out", "latch_qb", "vss", "vss"
 mos("pfet_01v8", "MDP", X4 + 1500, Y3, "spare", "latch_q", "vdd", "vdd", 2, 0.15, 1, "matches MOP")
 mos("nfet_01v8", "MDN", X4 + 1500, Y3 + 300, "spare", "latch_q", "vss", "vss", 1, 0.15, 1,
     "dummy inverter balances latch_q")
+
+# Wire loads, estimated at 0.1 fF per um of minimum metal1 over routes taken
+# from a floorplan of the four groups side by side. The two sides of the
+# preamp and latch get equal loads, so the estimates add no offset. Nodes
+# inside a stack share diffusion and carry none.
+LOADS = [("bn", 2), ("en_b", 10), ("tail", 2), ("pa_p", 3), ("pa_n", 3),
+         ("sa_p", 2), ("sa_n", 2), ("di_p", 1), ("di_n", 1), ("sa_tail", 1),
+         ("set", 2), ("reset", 2), ("latch_q", 2), ("latch_qb", 2)]
+X5, Y5 = X4 + 2000, -600
+text("wire loads", X5, Y5 - 150, 0.3)
+text("0.1 fF per um of metal1, routes from a floorplan of the four groups", X5, Y5 - 100)
+for k, (net, femto) in enumerate(LOADS):
+    wire("CW%d" % k, X5 + 200 * (k % 4), Y5 + 300 * (k // 4), net, femto)
 
 default = os.path.join(os.path.dirname(os.path.abspath(__file__)), "comparator.sch")
 open(sys.argv[1] if len(sys.argv) > 1 else default, "w").write("\n".join(lines) + "\n")

@@ -266,3 +266,47 @@ C {devices/lab_pin.sym} 5680 -300 0 0 {name=l160 sig_type=std_logic lab=latch_q}
 C {devices/lab_pin.sym} 5720 -270 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5720 -300 0 1 {name=l162 sig_type=std_logic lab=vss}
 T {dummy inverter balances latch_q} 5760 -320 0 0 0.2 0.2 {}
+T {wire loads} 6200 -750 0 0 0.3 0.3 {}
+T {0.1 fF per um of metal1, routes from a floorplan of the four groups} 6200 -700 0 0 0.2 0.2 {}
+C {devices/capa.sym} 6200 -600 0 0 {name=CW0 m=1 value=2f}
+C {devices/lab_pin.sym} 6200 -630 0 1 {name=l163 sig_type=std_logic lab=bn}
+C {devices/lab_pin.sym} 6200 -570 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6400 -600 0 0 {name=CW1 m=1 value=10f}
+C {devices/lab_pin.sym} 6400 -630 0 1 {name=l165 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 6400 -570 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6600 -600 0 0 {name=CW2 m=1 value=2f}
+C {devices/lab_pin.sym} 6600 -630 0 1 {name=l167 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 6600 -570 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6800 -600 0 0 {name=CW3 m=1 value=3f}
+C {devices/lab_pin.sym} 6800 -630 0 1 {name=l169 sig_type=std_logic lab=pa_p}
+C {devices/lab_pin.sym} 6800 -570 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6200 -300 0 0 {name=CW4 m=1 value=3f}
+C {devices/lab_pin.sym} 6200 -330 0 1 {name=l171 sig_type=std_logic lab=pa_n}
+C {devices/lab_pin.sym} 6200 -270 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6400 -300 0 0 {name=CW5 m=1 value=2f}
+C {devices/lab_pin.sym} 6400 -330 0 1 {name=l173 sig_type=std_logic lab=sa_p}
+C {devices/lab_pin.sym} 6400 -270 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6600 -300 0 0 {name=CW6 m=1 value=2f}
+C {devices/lab_pin.sym} 6600 -330 0 1 {name=l175 sig_type=std_logic lab=sa_n}
+C {devices/lab_pin.sym} 6600 -270 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6800 -300 0 0 {name=CW7 m=1 value=1f}
+C {devices/lab_pin.sym} 6800 -330 0 1 {name=l177 sig_type=std_logic lab=di_p}
+C {devices/lab_pin.sym} 6800 -270 0 1 {name=l178 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6200 0 0 0 {name=CW8 m=1 value=1f}
+C {devices/lab_pin.sym} 6200 -30 0 1 {name=l179 sig_type=std_logic lab=di_n}
+C {devices/lab_pin.sym} 6200 30 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6400 0 0 0 {name=CW9 m=1 value=1f}
+C {devices/lab_pin.sym} 6400 -30 0 1 {name=l181 sig_type=std_logic lab=sa_tail}
+C {devices/lab_pin.sym} 6400 30 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6600 0 0 0 {name=CW10 m=1 value=2f}
+C {devices/lab_pin.sym} 6600 -30 0 1 {name=l183 sig_type=std_logic lab=set}
+C {devices/lab_pin.sym} 6600 30 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6800 0 0 0 {name=CW11 m=1 value=2f}
+C {devices/lab_pin.sym} 6800 -30 0 1 {name=l185 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 6800 30 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6200 300 0 0 {name=CW12 m=1 value=2f}
+C {devices/lab_pin.sym} 6200 270 0 1 {name=l187 sig_type=std_logic lab=latch_q}
+C {devices/lab_pin.sym} 6200 330 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 6400 300 0 0 {name=CW13 m=1 value=2f}
+C {devices/lab_pin.sym} 6400 270 0 1 {name=l189 sig_type=std_logic lab=latch_qb}
+C {devices/lab_pin.sym} 6400 330 0 1 {name=l190 sig_type=std_logic lab=vss}

@@ -83,3 +83,13 @@ def add_cap(sheet, name, x, y, W, L, top, bottom, note=""):
 
 
 Sheet.cap = add_cap
+
+
+def add_wire(sheet, name, x, y, net, femto, bottom="vss"):
+    sheet.lines.append(
+        f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={femto}f}}")
+    sheet._label(x, y - 30, net, left=False)
+    sheet._label(x, y + 30, bottom, left=False)
+
+
+Sheet.wire = add_wire

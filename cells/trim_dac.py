@@ -70,4 +70,15 @@ for bit, count, node in groups:
         s.fet("nfet_01v8", f"MG{gate_name}{tag}d", gx, 1350, 0.42, 0.15, 1, D=f"n{gate_name.lower()}{tag}", G=other, S="vss", B="vss")
     x0 += 300 * max(width, 4) + 300
 
+# Wire loads, estimated at 0.1 fF per um of minimum metal1 over routes taken
+# from a floorplan of one row of unit stacks at about 6 um pitch. Nodes
+# inside a stack share diffusion and carry none.
+LOADS = [("w4", 10), ("w3", 5), ("w2", 3), ("w1", 2), ("w0", 2), ("wh", 2),
+         ("dump", 15), ("trim5_b", 15), ("dn", 2)]
+LOADS += [(f"sel{side}{tag}", 2) for tag in ["0", "1", "2", "3", "4", "h"] for side in "pn"]
+s.text(x0, -300, "Wire loads")
+s.text(x0, -250, "0.1 fF per um of metal1, routes from a floorplan of one unit row", 0.2)
+for k, (net, femto) in enumerate(LOADS):
+    s.wire(f"CW{k}", x0 + 200 * (k % 6), -150 + 300 * (k // 6), net, femto)
+
 s.write(sys.argv[1] if len(sys.argv) > 1 else None)
