@@ -1,0 +1,128 @@
+* whole_past_span.sp    calibration against an offset beyond the trim span
+* ----------------------------------------------------------------------------
+.include spice/tinyshunt.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* The input holds a live 40 mV drop through calibration, as in whole.sp.
+.param vcm = 0.9
+.param cal_in = {vcm > 1.0 ? -0.04 : 0.04}
+
+* Offset planted between X+ and its sense input, after the input short. The
+* follower forces sp onto yp, so a positive plant reads as a negative input
+* offset, and the search must end at full scale with trim5 low. The source
+* is the purpose of this bench, and the product ties sp to xp.
+.param plant = 0.03
+
+* supply ramp from zero through a bond wire, valid at 2 us
+vsupply supply 0 pwl(0 0 2u {vdd})
+lbond   supply vdd_wire 2n
+rbond   vdd_wire vdd 0.1
+
+* inputs from 100 ohm: calibration drop, then zero
+vcm     cm 0 {vcm}
+vdiff   diff 0 pwl(0 {cal_in} 19.5u {cal_in} 19.52u 0)
+eplus   src_p cm diff 0 0.5
+eminus  src_n cm diff 0 -0.5
+rinp    src_p inp 100
+rinn    src_n inn 100
+
+* reference and bias
+vrefsrc ref_src 0 {vref}
+rref    ref_src vref 10
+ibias   0 ibias {ibias}
+
+* 1 MHz bench clock, rising at 0.5 us + k us; reset released 5 us after vdd
+vclock  clock_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+rclock  clock_src clock 100
+cclock  clock 0 20f
+vreset  reset_src 0 pwl(0 0 7u 0 7.002u {vdd})
+rreset  reset_src rst_n 100
+creset  rst_n 0 20f
+
+* logic inputs
+.model to_logic adc_bridge in_low={0.5*vdd-0.1} in_high={0.5*vdd+0.1} rise_delay=100p fall_delay=100p
+alogic_in [clock rst_n cmp_out] [d_clock d_rst_n d_cmp_out] to_logic
+
+* calibration logic; both vectors run most significant bit first
+.model cal_sar d_cosim simulation="$ROOT/build/cosim/cal_sar_cosim.so" delay=100p
+acal [d_cmp_out d_rst_n d_clock]
++ [d_conn d_zero d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_half d_cmp_en d_cmp_clk d_done] cal_sar
+
+* logic outputs through kit buffers on the chip supply
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p
+alogic_out [d_conn d_zero d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_half d_cmp_en d_cmp_clk d_done]
++ [l_conn l_zero l_trim5 l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_half l_cmp_en l_cmp_clk l_done] to_analog
+xbuf_conn    l_conn    0 0 vdd vdd conn    sky130_fd_sc_hd__buf_2
+xbuf_zero    l_zero    0 0 vdd vdd zero    sky130_fd_sc_hd__buf_2
+xbuf_trim5   l_trim5   0 0 vdd vdd trim5   sky130_fd_sc_hd__buf_2
+xbuf_trim4   l_trim4   0 0 vdd vdd trim4   sky130_fd_sc_hd__buf_2
+xbuf_trim3   l_trim3   0 0 vdd vdd trim3   sky130_fd_sc_hd__buf_2
+xbuf_trim2   l_trim2   0 0 vdd vdd trim2   sky130_fd_sc_hd__buf_2
+xbuf_trim1   l_trim1   0 0 vdd vdd trim1   sky130_fd_sc_hd__buf_2
+xbuf_trim0   l_trim0   0 0 vdd vdd trim0   sky130_fd_sc_hd__buf_2
+xbuf_half    l_half    0 0 vdd vdd half    sky130_fd_sc_hd__buf_2
+xbuf_cmp_en  l_cmp_en  0 0 vdd vdd cmp_en  sky130_fd_sc_hd__buf_2
+xbuf_cmp_clk l_cmp_clk 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+xbuf_done    l_done    0 0 vdd vdd done    sky130_fd_sc_hd__buf_2
+cdone done 0 5f
+
+* Holds the step near 0.1 ns for 12 ns after each strobe edge. A coarser step
+* upsets the StrongARM decision at inputs of a millivolt or less.
+vwindow window 0 pulse(0 1 11.999u 0.1n 0.1n 12n 1u)
+bfine   fine 0 v = v(window) * sin(6.2832e9 * time)
+cfine   fine 0 1f
+
+xdut vdd 0 inp inn vref ibias out conn zero trim5 trim4 trim3 trim2 trim1 trim0
++ half cmp_en cmp_clk cmp_out xp xn sp xn zp zn zp zn tinyshunt_core
+vplant sp xp {plant}
+cload out 0 2p
+
+.control
+save out vref vdd rst_n done cmp_out trim5 trim4 trim3 trim2 trim1 trim0 half
+tran 5n 23.5u uic
+
+* calibration time
+meas tran t_release when v(rst_n)=0.9 rise=1
+meas tran t_done when v(done)=0.9 rise=1
+let done_us = (t_done - t_release) * 1e6
+
+* out against vref over 2 us of zero input after done
+let error_out = v(out) - v(vref)
+meas tran zero_out avg error_out from=21.5u to=23.5u
+let residual_out_mv = zero_out * 1e3
+
+* final code, signed, with the half unit as 0.5
+meas tran final_trim5 find v(trim5) at=23.4u
+meas tran final_trim4 find v(trim4) at=23.4u
+meas tran final_trim3 find v(trim3) at=23.4u
+meas tran final_trim2 find v(trim2) at=23.4u
+meas tran final_trim1 find v(trim1) at=23.4u
+meas tran final_trim0 find v(trim0) at=23.4u
+meas tran final_half find v(half) at=23.4u
+let level = v(vdd)[length(v(vdd)) - 1] / 2
+let magnitude = 16 * (final_trim4 gt level) + 8 * (final_trim3 gt level) + 4 * (final_trim2 gt level) + 2 * (final_trim1 gt level) + (final_trim0 gt level) + 0.5 * (final_half gt level)
+let final_code = magnitude * (1 - 2 * (final_trim5 gt level))
+
+* The code that meets the plant is +31.5 for a positive plant and -31.5 for
+* a negative one, so code_toward_null reads 31.5 only at full scale with the
+* right sign.
+let plant_value = @vplant[dc]
+let code_toward_null = final_code * ((plant_value gt 0) - (plant_value lt 0))
+
+* cmp_out within 10% of a rail at each edge where the logic samples it
+let clean_edges = 0
+foreach edge 12.499u 13.499u 14.499u 15.499u 16.499u 17.499u
+  meas tran cmp_level find v(cmp_out) at=$edge
+  meas tran vdd_level find v(vdd) at=$edge
+  let clean_edges = clean_edges + ((cmp_level lt 0.1 * vdd_level) or (cmp_level gt 0.9 * vdd_level))
+end
+
+echo "final_code = $&final_code"
+echo "residual_out_mv = $&residual_out_mv"
+echo "clean_edges = $&clean_edges"
+if clean_edges eq 6
+  echo "done_us = $&done_us"
+  echo "code_toward_null = $&code_toward_null"
+end
+.endc
+.end
