@@ -193,16 +193,45 @@ where the logic samples it. The sequence is given in the table below.
      - done
      - conn = 1, done = 1, trim and half held until the next reset
 
-One LSB is 0.6 uA at a Z node, 0.59 mV input-referred at tt and 0.70 mV at
-ss_hot (model, same run). The plot below shows the power-up, the
-calibration and the gain steps of the whole-circuit bench at tt, from
-`make figures` on the same commit.
+The plot below shows the power-up, the calibration and the gain steps of
+the whole-circuit bench at tt, from `make figures` on the same commit.
 
 .. image:: figures/calibration.png
 
- The trim range is ±31.5 LSB with the half unit.
 With cmp_en low the comparator draws only leakage and its latch holds
 cmp_out low.
+
+One LSB is a unit of 0.8 uA at a Z node, and the trim range is ±31.5 LSB
+with the half unit. The unit current comes from the bias mirrors, so the
+input-referred step moves with RX. The table below gives the trim bench's
+figures on commit 2873a1f (extracted, worst of both signs and of four
+mismatch samples), which came after the run of section 3. The rows hold the
+span at 19 mV or more and the LSB between 0.6 and 1.0 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LSB (mV)
+     - Span (mV)
+   * - tt
+     - 0.770 to 0.818
+     - 24.24 or more
+   * - ss_cold
+     - 0.859 to 0.920
+     - 27.04 or more
+   * - ss_hot
+     - 0.882 to 0.931
+     - 27.78 or more
+   * - ff_cold
+     - 0.665 to 0.711
+     - 20.93 or more
+
+An offset past the span ends the search at full scale toward the null. With
+30 mV of either sign planted after the input short at tt, the code was
+±31.5 and done rose 11.50 us after reset release. The larger units raise
+the power after calibration to 0.585 mW at tt (whole bench on commit
+9f49d4f, extracted).
 
 5  Model records
 ----------------
@@ -290,5 +319,4 @@ The pictures below show the three cells.
 ---------
 
 signoff/pending lists every open item: the reset order on an aborted
-calibration, the noise goal, the wire-load estimates inside trim_dac and
-comparator, and the later work.
+calibration, the noise goal and the later work.

@@ -440,3 +440,89 @@ It put each terminal at a corner of its head, so it lumps head and strap
 together, and after the shared head terms are taken out it gives about
 0.50 ohm for the RX strap and 0.37 ohm per hop, near the counts above. The
 configurations stay capacitance-only.
+
+5  Trim span
+------------
+
+The trim bench (benches/trim.sp) drives the whole amplifier at DC with the
+trim pins through kit buffers, nulls each full-scale code at the input and
+divides by 31 for the LSB. Every figure in this section comes from it, on the
+schematic with fdccii, subtractor and gain_res extracted.
+
+5.1  Span short of 19 mV
+   On commit bfffa4d the span was 18.5 mV at tt and 15.7 mV at ff_cold,
+   against the ±19 mV of the specification. The 0.6 uA units give only
+   31.5 x 0.6 = 18.9 mV at the nominal RX, and a fixed unit current loses
+   another 15% with RX low and cold. The DAC's bias diode is now three unit
+   fingers in place of four, so each unit copies 0.8 uA from the same 2.4 uA
+   and the DAC draws about 6 uA more. A unit current that tracks RX would have
+   held the LSB at 0.6 mV, but it needs a resistor reference, and every bias
+   comes from the bench 10 uA through plain mirrors into the fixed ports of
+   trim_dac.
+
+5.2  Span spread by the DAC's bias sink
+   With the 0.8 uA units alone, four mismatch samples at ff_cold spread from
+   19.52 to 21.58 mV (sigma 0.88 mV), 0.5 mV above the row. The bias cell's
+   sink for the DAC, MN6 at 2.04/2 (4 um² at gm/Id 14.7), sets every unit
+   together and carried most of that sigma. It is now 3.35/4 (13.4 um²),
+   with W set for 2.4 uA at tt against the narrow-width shift. The same
+   samples now spread from 20.93 to 22.38 mV (sigma 0.60 mV). The longer sink
+   gives 2.47 uA at ff_cold and 2.31 uA at ss_hot, which helps both ends of
+   the LSB row. The planted decimal slip on MN6 moved with it to 33.5 um for
+   3.35 um, and on a patched copy it took the power at tt to 0.860 mW.
+
+The table gives the LSB and span of each sign (trim5 low, then high)
+without mismatch, before the change (commit bfffa4d) and after it (commit
+2873a1f, whose DC figures the wire loads of commit 9f49d4f leave unchanged).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LSB before (mV)
+     - Span before (mV)
+     - LSB after (mV)
+     - Span after (mV)
+   * - tt
+     - 0.588, 0.587
+     - 18.52, 18.49
+     - 0.803, 0.802
+     - 25.28, 25.24
+   * - ss_cold
+     - 0.611, 0.611
+     - 19.25, 19.25
+     - 0.900, 0.900
+     - 28.33, 28.33
+   * - ss_hot
+     - 0.697, 0.696
+     - 21.94, 21.92
+     - 0.915, 0.914
+     - 28.81, 28.78
+   * - ff_cold
+     - 0.499, 0.498
+     - 15.72, 15.68
+     - 0.697, 0.695
+     - 21.93, 21.87
+
+Over four mismatch samples at each corner the least span after the change is
+20.93 mV (ff_cold, sample 2) and the LSB lies between 0.665 mV (ff_cold) and
+0.931 mV (ss_hot). The half unit gives 0.48 LSB at every corner, since two
+units in series carry a little under half. At 0.93 mV the offset budget after
+calibration grows from 0.99 to 1.15 mV, and the power at tt rose from
+0.573 to 0.585 mW. The DAC's full-scale current at
+ss_cold falls by 0.07% with Z held at 1.20 V and by 0.4% at 1.35 V, so the
+larger units keep their room below Z.
+
+5.3  Offset past the span
+   The past-span bench (benches/whole_past_span.sp) plants 30 mV in series
+   with the X+ sense input, after the input short, and runs the logic as in
+   the whole bench. At tt the search ended at +31.5 for +30 mV and at -31.5
+   for -30 mV, with done 11.50 us after reset release in both, and out held
+   -46.8 and +47.7 mV from vref, which agrees with the 25.3 mV span.
+
+5.4  Wire loads in trim_dac and comparator
+   The inner nodes of both cells now carry estimated wire loads of 1 to 15 fF,
+   at 0.1 fF per um of minimum metal1 over routes from a floorplan of each
+   cell, with equal loads on the two sides of the comparator. The comparator
+   offset at out over 10 samples at tt and ss_hot stayed within -1.22 and
+   +0.54 mV.

@@ -56,7 +56,7 @@ three are drawn by the Magic Tcl script named in the last column.
 | fdccii | cells/fdccii.py, .sch | lvt input pairs, folded cascode, class-AB X and Z with NMOS-side translinear control | layout/fdccii.tcl |
 | gain_res | cells/gain_res.sch | RX (2 units) and RL (10 units), with dummies | layout/gain_res.tcl |
 | subtractor | cells/subtractor.py, .sch | cascode I_B sources, wide-swing lvt Wilson mirrors with level shifts, lvt turnaround into out | layout/subtractor.tcl |
-| trim_dac | cells/trim_dac.py, .sch | cascoded 0.6 uA units, weights 1 to 16 and a half unit, steered by trim5 | |
+| trim_dac | cells/trim_dac.py, .sch | cascoded 0.8 uA units, weights 1 to 16 and a half unit, steered by trim5 | |
 | comparator | cells/comparator.py, .sch | preamp, StrongARM latch and SR latch, unpowered after calibration | |
 | tinyshunt | spice/tinyshunt.spice | top level, sense inputs tied to X and Z, wiring estimates between cells | |
 | cal_sar | rtl/cal_sar.sv | reset synchroniser, sequence and search, co-simulated through d_cosim | |
@@ -156,6 +156,20 @@ extracted, against 36 s on the schematic. `make crossings` met every row,
 the block rows included, at six crossings of the ranges
 (doc/design_notes.rst, section 2).
 
+After that run the trim DAC's units went from 0.6 to 0.8 uA and its bias
+sink grew, because the span was 18.5 mV at tt and 15.7 mV at ff_cold against
+±19 mV (doc/design_notes.rst, section 5). The rows below were added then. Their
+figures come from `signoff sim` of each bench on commits 2873a1f to 9f49d4f,
+not from a whole run, and the planted decimal slip now sits on the new sink.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| trim_span_pos, trim_span_neg | at least 19 mV | 20.93 mV | ff_cold, sample 2 | extracted core |
+| trim_lsb_pos, trim_lsb_neg | 0.6 to 1.0 mV | 0.665 and 0.931 mV | ff_cold, ss_hot | extracted core |
+| past_span_code_pos, past_span_code_neg | 31.5 toward the null | 31.5 | tt, ±30 mV planted | extracted core |
+| past_span_done_pos, past_span_done_neg | at most 16 us | 11.50 us | tt | extracted core |
+| power | at most 0.6 mW | 0.585 mW | tt | extracted core |
+
 ## 6 Building and testing
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
@@ -187,6 +201,5 @@ matplotlib and the Python that carries the klayout module ($PYTHON_EXE).
 
 Every part of the specification that is not built yet stands in
 signoff/pending with its reason: the reset order on an aborted calibration,
-the noise budget, the wire-load estimates inside trim_dac and comparator, and
-the later work. Design failures met so far are in doc/design_notes.rst, and
+the noise budget and the later work. Design failures met so far are in doc/design_notes.rst, and
 the review of the plan is in doc/design_review.rst.
