@@ -24,7 +24,73 @@ with junction areas and estimated wire loads. Unless a section says
 otherwise, a figure is the worst over the corners of section 2, both ends of
 the input common-mode range and the mismatch samples of the run named.
 
-2  Operating conditions
+
+2  Block diagram
+---------------
+
+The signal path and the calibration loop are shown below.
+
+::
+
+   inp ── input_switch ── Y+ ┐            ┌── X+ ── RX ── X- ──┐
+   inn ── input_switch ── Y- ┴─ fdccii ───┤                    │
+                                          └── Z+, Z- ── subtractor ── out ── RL ── vref
+                                trim_dac ───── Z+ or Z- ──┘              │
+   ibias ── bias ── 5 uA to every block                  comparator (out against vref)
+                                                                         │ cmp_out
+                                        cal_sar ── conn, zero, trim5..0, half, cmp_en, cmp_clk, done
+
+3  Pins
+-------
+
+The analog IP has the pins below. The calibration logic drives the digital
+inputs through kit buffers on the same supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+     - analog and logic supply
+   * - inp, inn
+     - input
+     - 0.7 to 1.1 V common mode, ±40 mV
+     - shunt terminals
+   * - vref
+     - input
+     - 0.9 V, 10 ohm or less
+     - RL return and comparator reference
+   * - ibias
+     - input
+     - 10 uA into the pin
+     - bias current
+   * - out
+     - output
+     - 0.9 V ± 0.4 V into 2 pF
+     - amplified drop
+   * - conn, zero
+     - digital input
+     - vss or vdd
+     - series switches on, shunt of Y+ to Y- on
+   * - trim5 to trim0, half
+     - digital input
+     - vss or vdd
+     - sign, magnitude and half unit of the trim
+   * - cmp_en, cmp_clk
+     - digital input
+     - vss or vdd
+     - comparator enable and strobe
+   * - cmp_out
+     - digital output
+     - vss or vdd
+     - high when out is above vref
+
+4  Operating conditions
 -----------------------
 
 The corners below bound the operating range. Every bench feeds the inputs
@@ -64,101 +130,46 @@ Two conditions of use apply. vref must be fed from 10 ohm or less, because
 its source resistance adds to RL. rst_n must be released 5 us or more after
 vdd is valid, so that the amplifier has settled before the sign decision.
 
-3  Electrical characteristics
+5  Electrical characteristics
 -----------------------------
 
-The figures come from `signoff run signoff/tinyshunt.toml` on commit caff5ff,
-run by `bash .ci/run` on a clean clone. Mismatch uses 10 fixed samples for
-the gain, bandwidth, CMRR, PSRR and comparator rows and 4 for the offset.
-"Extracted" means that fdccii, subtractor and gain_res come from their
-layout and the other leaves from their schematics.
+The table is written by doc/characteristics.py from the figures of the whole
+`signoff run` named in its first lines, on every configuration in signoff/.
+Min and max are taken over the corners of section 4, both ends of the input
+common-mode range where a row has them and the row's mismatch samples, and
+typ is the median at tt. The source column is the sign-off's label for the
+netlist of each run. fdccii, subtractor and gain_res are simulated from their
+extraction (capacitance only) in every bench of the amplifier and the other
+leaves from their schematics, and the model rows compare the model with
+those transistors.
 
-.. list-table::
-   :header-rows: 1
+.. include:: characteristics.rst
 
-   * - Parameter
-     - Condition
-     - Limit
-     - Worst figure
-     - Source
-   * - Differential gain
-     - 100 kHz, 2 pF
-     - 9.7 to 10.3 V/V
-     - 9.888 V/V
-     - extracted
-   * - -3 dB bandwidth
-     - 2 pF
-     - 2 MHz or more
-     - 2.94 MHz
-     - extracted
-   * - DC CMRR
-     - vcm 0.7 to 1.1 V, worst 25 mV step
-     - 70 dB or more
-     - 75.2 dB
-     - extracted
-   * - Input-referred PSRR
-     - 1 MHz, bond wire
-     - 30 dB or more
-     - 50.8 dB
-     - extracted
-   * - Offset after calibration
-     - whole circuit, logic running
-     - within ±1.5 mV
-     - 0.371 mV
-     - extracted
-   * - Offset before calibration
-     - read in the zero phase
-     - printed
-     - -2.36 to +4.17 mV
-     - extracted
-   * - Calibration time
-     - 1 MHz clock, from rst_n release
-     - 16 us or less
-     - 11.50 us
-     - extracted
-   * - Power after calibration
-     - tt, 1.8 V, 27 C, with the 10 uA bias input
-     - 0.6 mW or less
-     - 0.573 mW
-     - extracted
-   * - Gain of the whole circuit
-     - ±40 mV after calibration, transient
-     - 9.7 to 10.3 V/V
-     - 9.947 V/V
-     - extracted
-   * - Follower phase margin
-     - both loops broken, both modes
-     - 45 deg or more
-     - 53.0 deg
-     - extracted
-   * - Wilson phase margin
-     - both loops broken, 0 and ±40 mV, full trim on the loaded side
-     - 45 deg or more
-     - 57.9 deg
-     - extracted
-   * - Comparator offset at out
-     - preamp and latch alone, 1 MHz strobe
-     - within ±3 mV
-     - -1.22 mV
-     - schematic
-   * - Start-up
-     - supply ramp of 1 us, +40 mV applied, to 4 mV of final
-     - 10 us or less
-     - 4.62 us
-     - extracted
-   * - Input-referred noise
-     - 1 kHz to 1 MHz, estimated from .noise at tt
-     - 30 uV (goal)
-     - 41.9 uV, missed
-     - extracted
-
-The gain response at the typical corner is shown below, from `make figures`
-on commit d4e19b3, whose circuits are those of the run.
+The curves below come from `make plots` on commit 51eff23, with the core
+extracted. The trim DAC and the DAC's bias sink changed after that commit,
+which moves the calibration plot's trim steps but none of the other curves.
+Gain and phase at vcm 0.9 V at every corner are shown first.
 
 .. image:: figures/gain_response.png
 
-4  Calibration
---------------
+The input-referred PSRR against frequency, with the supply through the bond
+wire, is shown next.
+
+.. image:: figures/psrr.png
+
+DC CMRR over the input common-mode range is shown for the 10 mismatch
+samples of each corner. Without mismatch it is above 140 dB, so the samples
+set it.
+
+.. image:: figures/cmrr.png
+
+The input-referred noise density at tt, estimated from .noise, is shown last.
+Its integral from 1 kHz to 1 MHz is the noise_in figure.
+
+.. image:: figures/noise.png
+
+6  Calibration sequence and timing
+----------------------------------
 
 The logic counts clock cycles from the first rising edge after rst_n rises.
 The comparator evaluates while cmp_clk is high, in the second half of a
@@ -194,7 +205,7 @@ where the logic samples it. The sequence is given in the table below.
      - conn = 1, done = 1, trim and half held until the next reset
 
 The plot below shows the power-up, the calibration and the gain steps of
-the whole-circuit bench at tt, from `make figures` on the same commit.
+the whole-circuit bench at tt, from `make plots` on commit 51eff23.
 
 .. image:: figures/calibration.png
 
@@ -233,61 +244,23 @@ An offset past the span ends the search at full scale toward the null. With
 the power after calibration to 0.585 mW at tt (whole bench on commit
 9f49d4f, extracted).
 
-5  Model records
+An abort by rst_n at any point clears zero and isolated from the same
+reset, and conn is taken as neither isolated nor zero, so the series
+switches close only after the shunt has opened, whatever the flops' delays.
+The logic's abort test asserts rst_n in every state at five clock phases, on
+the RTL and on the gate netlist with the zero flop slowest out of reset, and
+counts no overlap of conn and zero.
+
+7  Model records
 ----------------
 
-The Python model takes its parameters from block benches at each corner and
-agrees with the transistors on gain within 0.028% (model_gain row of the run
-in section 3). `make yield` on commit d4e19b3, with the core extracted and the same
-circuits, gave the records below, from
-20,000 model samples per corner with the sigma budgets of the design and the
-full search with the half unit. The ripple case is 50 mV at 1 MHz on vdd with
-20 mV at 10 kHz on the input.
+@MODEL@
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Offset yield (±1.5 mV)
-     - Gain yield (±3%)
-     - Worst offset
-     - Gain sigma
-     - 1 MHz spur
-     - Ripple, input-referred
-   * - tt
-     - 100.00%
-     - 100.00%
-     - 0.671 mV
-     - 0.74%
-     - -46.5 dBc
-     - 95 uV
-   * - ss_cold
-     - 100.00%
-     - 100.00%
-     - 0.757 mV
-     - 0.74%
-     - -50.8 dBc
-     - 57 uV
-   * - ss_hot
-     - 100.00%
-     - 100.00%
-     - 0.772 mV
-     - 0.74%
-     - -45.0 dBc
-     - 113 uV
-   * - ff_cold
-     - 100.00%
-     - 100.00%
-     - 0.617 mV
-     - 0.74%
-     - -47.3 dBc
-     - 87 uV
-
-6  Layout
+8  Layout
 ---------
 
 fdccii, subtractor and gain_res are drawn by Magic Tcl scripts from the
-kit's generators. The table gives their sizes from the run of section 3,
+kit's generators. The table gives their sizes from the run of section 5,
 where each passed DRC in the kit's KLayout deck and in Magic's rules, LVS
 and its own row on the extraction.
 
@@ -315,8 +288,8 @@ The pictures below show the three cells.
 
 .. image:: figures/layout_gain_res.png
 
-7  Status
+9  Status
 ---------
 
-signoff/pending lists every open item: the reset order on an aborted
-calibration, the noise goal and the later work.
+signoff/pending lists every open item: the noise goal and the later work of
+the specification (a second gain range and chopping of the input pairs).
