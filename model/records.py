@@ -31,6 +31,9 @@ def main(arguments):
             spectrum = ripple_spectrum(model)
             offset_yields[corner] = result["offset_yield"]
             rows.append((corner, abs(model.gain()[0]), result, spectrum))
+            np.savetxt(os.path.join(folder, f"samples_{corner}.csv"),
+                       np.column_stack([result["offsets"] * 1e3, result["gains"]]),
+                       delimiter=",", header="offset_mv,gain", comments="")
             np.savetxt(os.path.join(folder, f"ripple_spectrum_{corner}.csv"),
                        np.column_stack([spectrum["frequency"], spectrum["spectrum"]]),
                        delimiter=",", header="frequency_hz,out_v_peak", comments="")

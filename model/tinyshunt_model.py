@@ -260,6 +260,8 @@ def calibration_yield(model, samples=10000, seed=1):
         "offset_sigma": float(np.std(offsets)),
         "gain_sigma":   float(np.std(gains / gain)),
         "code_range":   (int(codes.min()), int(codes.max())),
+        "offsets":      offsets,
+        "gains":        gains,
     }
 
 

@@ -174,7 +174,7 @@ def offset_yield(model, target, run):
     axis.set_xlabel("input-referred offset after calibration (mV)")
     axis.set_ylabel("samples")
     axis.legend(fontsize=8)
-    axis.set_title(f"Offset after calibration, model over measured spreads, {run}", fontsize=10)
+    axis.set_title(f"Offset after calibration, model with budget spreads, {run}", fontsize=10)
     save(figure, target, "offset_yield.png")
 
 
