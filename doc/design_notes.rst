@@ -526,3 +526,26 @@ larger units keep their room below Z.
    cell, with equal loads on the two sides of the comparator. The comparator
    offset at out over 10 samples at tt and ss_hot stayed within -1.22 and
    +0.54 mV.
+
+6  Calibration logic and model
+------------------------------
+
+6.1  Switch overlap open to flop delays on an abort
+   rst_n asserted during a calibration cleared zero and set conn (then the
+   inverse of the isolated flop) from the same asynchronous reset, so the
+   series switches could close before the shunt opened by the difference of
+   two reset-to-output delays. conn is now taken as neither isolated nor
+   zero. The abort test asserts rst_n in each of 12 states at five clock
+   phases, on the RTL and on a yosys netlist of kit cells with SDF delays
+   in which the zero flop leaves reset 2.00 ns after the synchronised reset
+   and the isolated flop 0.75 ns after it. It counts no overlap on either.
+   The planted fault conn_from_flop, which takes conn from the isolated flop
+   alone again, is caught by logic_abort_overlap.
+
+6.2  Model decks and measured spreads not finished
+   A first cut of the model's block benches as plain decks, with mismatch
+   decks of several independent copies each, was tried and not merged. The
+   mismatch decks stopped the model bench at tt because the model expected
+   more copies than the decks held, and ngspice's subcircuit expansion of 30
+   conveyors in one deck took 104 s. The model still runs its deck strings
+   and draws the budget spreads, as signoff/pending states.

@@ -225,11 +225,73 @@ calculation. The table lists its cases.
        ff_cold.
      - gain_res_ratio in the gain_res configuration
 
-4  Checked and not taken
+4  Model, trim range and reset order
+-----------------------------------
+
+The model, the trim DAC and the calibration logic were read once more after
+the core was drawn. The table lists the cases and what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L5
+     - The calibration yield is computed from budget spreads, so it cannot
+       show a mismatch problem that the transistors have.
+     - yield unfounded
+     - Not built. The spreads are still the budget constants of the model,
+       and signoff/pending lists it.
+     - signoff/pending (model_measured_spreads)
+   * - L6
+     - The model's block benches are deck strings inside model/blocks.py,
+       which cannot be run or read as decks.
+     - review and reuse
+     - Not built, listed in signoff/pending.
+     - signoff/pending (model_block_decks)
+   * - L7
+     - Raw files were read by a hand-written parser.
+     - maintenance
+     - model/raw.py reads them through spicelib's RawRead, and counts the
+       plot headers so that a plot without data fails too.
+     - tests/test_raw.py on files that ngspice writes at test time from
+       tests/cases/raw_cases.sp, whole and with nine kinds of damage
+   * - L8
+     - With 25 mV of raw offset planted after the input short, the search
+       ended at full scale and left 6.55 mV at tt, so the span was 18.5 mV
+       against the ±19 mV of the specification, and 15.7 mV at ff_cold.
+     - range short
+     - 0.8 uA units and a larger bias sink for the DAC (design notes,
+       section 5). The span is 20.9 mV or more at every corner, and the LSB
+       is 0.67 to 0.93 mV in place of 0.6, which signoff/pending records.
+     - trim_span_pos, trim_span_neg, trim_lsb_pos, trim_lsb_neg at every
+       corner with 4 samples; past_span_code and past_span_done at tt for
+       each sign
+   * - L9
+     - rst_n in mid-calibration clears zero and sets conn from the same
+       asynchronous reset, so break-before-make rests on two flops' delays.
+     - input switches shorted through the source
+     - conn is held low while zero is high.
+     - logic_abort_overlap and logic_abort_unknown (Icarus, RTL and gate
+       netlist with the zero flop slowest); the planted fault
+       conn_from_flop
+   * - L10
+     - The datasheet had no plots.
+     - documentation
+     - `make plots` draws gain and phase, PSRR, CMRR, noise, the
+       calibration transient, the model's offset histogram and the drawn
+       cells.
+     - doc/datasheet.rst
+
+5  Checked and not taken
 ------------------------
 
 A recount of the subtractor at 150 uA counted the output leg twice. From vdd
 its branches are the two I_B sources, the turnaround input and the output leg,
 so the total stays 266 uA (0.48 mW). A revised raw offset of sigma 3 mV
-changes only the printed row, since the trim range at ff_cold still covers
-5 sigma.
+changes only the printed row, since the trim range at ff_cold covers 5 sigma
+once its span reaches 19 mV (case L8).

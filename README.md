@@ -176,9 +176,9 @@ The project needs these tools on the PATH: `signoff` (the sign-off command),
 xschem, Magic, netgen, KLayout, ngspice 45 with vlnggen, Verilator, Icarus
 Verilog, Yosys and OpenROAD, with OpenROAD-flow-scripts in $FLOW_HOME and the
 sky130A PDK under $PDK_ROOT. The model and its tests need Python 3 with
-numpy, scipy, pytest and spicelib (which reads the raw files). Only a last
-line of `SIGNOFF PASS` from
-`signoff run` is signed off, and only while signoff/pending holds no row.
+numpy, scipy, pytest and spicelib (which reads the raw files), and the plots
+need matplotlib. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off, and only while signoff/pending holds no row.
 `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
 
 The whole-circuit bench at the typical corner:
@@ -195,12 +195,17 @@ each drawn cell's configuration and on the whole amplifier, in that order:
 longer records are make targets outside CI. `make yield` gives the model's
 calibration yield over 20,000 mismatch samples and the output spectrum under
 1 MHz supply ripple, `make crossings` runs the benches at the crossings of the
-ranges, and `make figures` redraws the PNG files in doc/figures, which needs
-matplotlib and the Python that carries the klayout module ($PYTHON_EXE).
+ranges, and `make plots` runs the benches of the datasheet's curves at every
+corner and `make yield`, then redraws the PNG files in doc/figures. The
+pictures of the drawn cells need the Python that carries the klayout module
+($PYTHON_EXE). doc/characteristics.py writes the datasheet's table of
+electrical characteristics from the values of a whole `signoff run`.
 
 ## 7 Open items
 
 Every part of the specification that is not built yet stands in
-signoff/pending with its reason: the reset order on an aborted calibration,
-the noise budget and the later work. Design failures met so far are in doc/design_notes.rst, and
-the review of the plan is in doc/design_review.rst.
+signoff/pending with its reason: the noise goal, the model's block benches
+as plain decks and its spreads from simulated mismatch samples, the LSB of
+0.6 mV, and the later work. Design failures met so far are in
+doc/design_notes.rst, attempts at missed limits in doc/attempts, and the
+review of the plan and its later changes in doc/design_review.rst.
