@@ -538,7 +538,9 @@ larger units keep their room below Z.
    zero. The abort test asserts rst_n in each of 12 states at five clock
    phases, on the RTL and on a yosys netlist of kit cells with SDF delays
    in which the zero flop leaves reset 2.00 ns after the synchronised reset
-   and the isolated flop 0.75 ns after it. It counts no overlap on either.
+   and the isolated flop 0.75 ns after it. On the old RTL it counted 34
+   overlaps on the gate netlist, the longest 1.06 ns, and none at zero delay.
+   On the new RTL it counts none on either.
    The planted fault conn_from_flop, which takes conn from the isolated flop
    alone again, is caught by logic_abort_overlap.
 

@@ -174,7 +174,7 @@ not from a whole run, and the planted decimal slip now sits on the new sink.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
 xschem, Magic, netgen, KLayout, ngspice 45 with vlnggen, Verilator, Icarus
-Verilog, Yosys and OpenROAD, with OpenROAD-flow-scripts in $FLOW_HOME and the
+Verilog, Yosys, OpenSTA (sta) and OpenROAD, with OpenROAD-flow-scripts in $FLOW_HOME and the
 sky130A PDK under $PDK_ROOT. The model and its tests need Python 3 with
 numpy, scipy, pytest and spicelib (which reads the raw files), and the plots
 need matplotlib. Only a last line of `SIGNOFF PASS` from `signoff run` is
