@@ -544,10 +544,18 @@ larger units keep their room below Z.
    The planted fault conn_from_flop, which takes conn from the isolated flop
    alone again, is caught by logic_abort_overlap.
 
-6.2  Model decks and measured spreads not finished
-   A first cut of the model's block benches as plain decks, with mismatch
-   decks of several independent copies each, was tried and not merged. The
-   mismatch decks stopped the model bench at tt because the model expected
-   more copies than the decks held, and ngspice's subcircuit expansion of 30
-   conveyors in one deck took 104 s. The model still runs its deck strings
-   and draws the budget spreads, as signoff/pending states.
+6.2  Model decks and measured spreads not merged
+   A version of the model bench that runs plain block decks and measures its
+   own spreads was built beside this commit but came after its whole run, so
+   it is not merged and the model still draws the budget spreads, as
+   signoff/pending states. Two things it found carry over. Thirty copies of
+   a block in one ngspice run cost more than thirty runs, because subcircuit
+   expansion grew from 2.5 s for 3 conveyors to 104 s for 30, and 30
+   conveyors found no operating point, so its mismatch decks hold 3 copies and
+   run with 10 seeds. Its measured spreads put the subtractor's Z+ path at a
+   sigma of 0.57 to 0.76% over the corners, above the 0.5% of the gain
+   budget, and moved every DAC weight together by a sigma of 2.8 to 3.6%
+   through the DAC's bias, which the budget did not hold. Its yield stayed
+   100% at every corner over 20,000 samples, with the worst residual
+   0.71 mV. These figures come from that version's model runs at each
+   corner, fed by the extracted core, and were not repeated here.
