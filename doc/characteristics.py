@@ -28,6 +28,20 @@ CONFIGS = [
 ]
 
 
+# The sign-off labels a run of the models configuration "schematic" even
+# where fdccii, subtractor and gain_res are extracted, so the label is
+# replaced by what each bench simulates.
+SOURCES = {
+    "comparator_offset": "schematic (comparator alone)",
+    "model_gain":        "model against extracted core",
+    "logic_bench":       "RTL",
+    "logic_reset":       "RTL",
+    "logic_abort_overlap": "RTL and gate netlist",
+    "logic_abort_unknown": "RTL and gate netlist",
+}
+LABELS = {"schematic": "extracted core", "layout": "extracted", "configured": "routed netlist"}
+
+
 class TableError(Exception):
     pass
 
@@ -101,7 +115,8 @@ def main(arguments):
                 row = rows[row_name]
                 figures = [value for _, value, _ in values[row_name]]
                 typical = [value for where, value, _ in values[row_name] if where.split()[0] == "tt"]
-                sources = sorted({netlist for _, _, netlist in values[row_name]})
+                labels = sorted({LABELS.get(netlist, netlist) for _, _, netlist in values[row_name]})
+                source = SOURCES.get(row_name, ", ".join(labels))
                 lines += [
                     f"   * - {row_name}",
                     f"     - {row.get('about', '')}",
@@ -110,7 +125,7 @@ def main(arguments):
                     f"     - {statistics.median(typical):.4g}" if typical else "     - ",
                     f"     - {max(figures):.4g}",
                     f"     - {row.get('unit', '')}",
-                    f"     - {', '.join(sources)}",
+                    f"     - {source}",
                 ]
     except (OSError, KeyError, TableError, tomllib.TOMLDecodeError) as error:
         print(f"characteristics: {error}", file=sys.stderr)

@@ -254,7 +254,57 @@ counts no overlap of conn and zero.
 7  Model records
 ----------------
 
-@MODEL@
+The Python model takes its parameters from block benches at each corner and
+agrees with the transistors on gain within 0.028% (model_gain in the run of
+section 5). `make yield` on commit ff8460e gave the records below, from
+20,000 model samples per corner with the full search and the half unit. The
+mismatch spreads of these samples are still the budget spreads of the plan,
+not spreads simulated by the model bench, which signoff/pending states. The
+ripple case is 50 mV at 1 MHz on vdd with 20 mV at 10 kHz on the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset yield (±1.5 mV)
+     - Gain yield (±3%)
+     - Worst offset
+     - Codes
+     - 1 MHz spur
+     - Ripple, input-referred
+   * - tt
+     - 100.00%
+     - 100.00%
+     - 0.774 mV
+     - -14 to 15
+     - -46.5 dBc
+     - 95 uV
+   * - ss_cold
+     - 100.00%
+     - 100.00%
+     - 0.890 mV
+     - -12 to 13
+     - -50.8 dBc
+     - 57 uV
+   * - ss_hot
+     - 100.00%
+     - 100.00%
+     - 0.864 mV
+     - -12 to 13
+     - -45.0 dBc
+     - 113 uV
+   * - ff_cold
+     - 100.00%
+     - 100.00%
+     - 0.768 mV
+     - -16 to 18
+     - -47.3 dBc
+     - 87 uV
+
+The histogram below shows the residual offset of those samples at each
+corner.
+
+.. image:: figures/offset_yield.png
 
 8  Layout
 ---------

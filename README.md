@@ -106,69 +106,55 @@ doc/figures.
 ## 5 Results
 
 The table gives the worst figure of every row over its corners, common-mode
-points and mismatch samples, from one whole `signoff run` of commit caff5ff
-on a clean clone (`bash .ci/run`, 39 minutes on 8 cores, every
-configuration `SIGNOFF PASS`). That is over the 30 minutes that CI aims at.
-The same circuits on commit d4e19b3 took 27.5 minutes, and the whole bench,
-41 transients of about 215 CPU seconds each, is most of either run. fdccii, subtractor and gain_res are simulated
-from their extraction (capacitance only) and the other leaves from their
-schematics, which the sign-off reports as "met on the schematic".
+points and mismatch samples, from one whole `signoff run` of commit ff8460e
+on a clean clone (`bash .ci/run`, @CITIME@ on 8 cores, every configuration
+`SIGNOFF PASS`). fdccii, subtractor and gain_res are simulated from their
+extraction (capacitance only) and the other leaves from their schematics,
+which the sign-off reports as "met on the schematic". The schematic column
+comes from `signoff sim` of the ac, cmrr and psrr benches with `--schematic`
+on commit 51eff23, whose circuits differ from ff8460e only in the trim DAC
+and its bias sink. doc/datasheet.rst, section 5, gives min, typ and max.
 
-| Row | Limit | Worst figure | Where | Margin | Source |
+| Row | Limit | Worst, extracted | Worst, schematic | Where (extracted) | Margin |
 |---|---|---|---|---|---|
-| gain_100k | 9.7 to 10.3 V/V | 9.888 V/V | ss_cold, vcm 0.7 V, sample 1 | 0.19 V/V | extracted core |
-| bw_3db | at least 2 MHz | 2.94 MHz | ss_hot, vcm 0.7 V, sample 1 | 0.94 MHz | extracted core |
-| cmrr_dc | at least 70 dB | 75.2 dB | ss_cold, sample 10 | 5.2 dB | extracted core |
-| psrr_1m | at least 30 dB | 50.8 dB | ss_hot, vcm 0.7 V, sample 3 | 20.8 dB | extracted core |
-| offset_cal | within ±1.5 mV | 0.371 mV | ss_cold, vcm 0.7 V, sample 2 | 1.13 mV | extracted core |
-| cal_time | at most 16 us | 11.50 us | every corner | 4.5 us | extracted core |
-| power | at most 0.6 mW | 0.573 mW | tt | 0.027 mW | extracted core |
-| function_tt | 9.7 to 10.3 V/V | 9.965 V/V | tt | 0.26 V/V | extracted core |
-| function_corners | 9.7 to 10.3 V/V | 9.947 V/V | ss_hot, vcm 0.7 V | 0.25 V/V | extracted core |
-| loop_pm | at least 45 deg | 53.0 deg | ff_cold, vcm 1.1 V | 8.0 deg | extracted core |
-| wilson_pm | at least 45 deg | 57.9 deg | ff_cold, vcm 0.7 V, -40 mV | 12.9 deg | extracted core |
-| startup | at most 10 us | 4.62 us | ss_cold | 5.4 us | extracted core |
-| comparator_offset | within ±3 mV at out | -1.22 mV | ss_hot, sample 5 | 1.78 mV | schematic |
-| model_gain | at most 1% | 0.028% | ss_cold | 0.97% | model against transistors |
-| logic_bench | 0 failures | 0 | Icarus | | RTL |
-| logic_reset | 0 unknown outputs | 0 | Icarus | | RTL |
-| flow_route | 0 violations | 0 | sky130hd | | routed netlist |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 47.0 ns, 0.807 ns | slow, 5% derate | | routed netlist |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 48.9 ns, 0.099 ns | fast, 5% derate | | routed netlist |
+| gain_100k | 9.7 to 10.3 V/V | 9.888 V/V | 9.904 V/V | ss_cold, vcm 0.7 V, sample 1 | 0.19 V/V |
+| bw_3db | at least 2 MHz | 2.94 MHz | 3.17 MHz | ss_hot, vcm 0.7 V, sample 1 | 0.94 MHz |
+| cmrr_dc | at least 70 dB | 75.2 dB | 73.5 dB | ss_cold, sample 10 | 5.2 dB |
+| psrr_1m | at least 30 dB | 50.8 dB | 48.5 dB | ss_hot, vcm 0.7 V, sample 3 | 20.8 dB |
 
-The printed rows of the same run are listed below.
-
-| Row | Goal | Figure | Where | Source |
-|---|---|---|---|---|
-| offset_raw | printed | -2.36 to +4.17 mV | 32 runs | extracted core |
-| cmrr_dc_stretch | at least 90 dB | 75.2 dB, missed | ss_cold, sample 10 | extracted core |
-| noise_in | at most 30 uV | 41.9 uV, missed | tt, estimated from .noise | extracted core |
-
-All four planted faults were caught in that run, the layout fault in two
-configurations. In the whole amplifier, the
-series PMOS gates on the wrong control failed function_tt, the decimal slip
-on the trim DAC's bias sink failed power (0.856 mW, and the model's LSB moves
-with it), a fifth finger on the output device of the Z- Wilson pair failed
-gain_100k (11.07 to 11.34 V/V) and an inverted sign bit failed logic_bench.
-In the subtractor's own run the same fifth finger failed LVS. One whole-circuit
-transient at tt takes about 215 s of CPU on one thread with the core
-extracted, against 36 s on the schematic. `make crossings` met every row,
-the block rows included, at six crossings of the ranges
-(doc/design_notes.rst, section 2).
-
-After that run the trim DAC's units went from 0.6 to 0.8 uA and its bias
-sink grew, because the span was 18.5 mV at tt and 15.7 mV at ff_cold against
-±19 mV (doc/design_notes.rst, section 5). The rows below were added then. Their
-figures come from `signoff sim` of each bench on commits 2873a1f to 9f49d4f,
-not from a whole run, and the planted decimal slip now sits on the new sink.
+The other rows of the same run are listed below, every one on the extracted
+core unless the source says otherwise.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
+| offset_cal | within ±1.5 mV | 0.394 mV | tt, vcm 0.7 V, sample 4 | extracted core |
+| cal_time | at most 16 us | 11.50 us | every corner | extracted core |
+| power | at most 0.6 mW | 0.585 mW | tt | extracted core |
+| function_tt | 9.7 to 10.3 V/V | 9.965 V/V | tt | extracted core |
+| function_corners | 9.7 to 10.3 V/V | 9.948 V/V | ss_hot, vcm 0.7 V | extracted core |
+| loop_pm | at least 45 deg | 53.0 deg | ff_cold, vcm 1.1 V | extracted core |
+| wilson_pm | at least 45 deg | 58.4 deg | ff_cold, vcm 0.7 V, -40 mV | extracted core |
+| startup | at most 10 us | 4.62 us | ss_cold | extracted core |
+| comparator_offset | within ±3 mV at out | -1.22 mV | tt, sample 5 | schematic |
 | trim_span_pos, trim_span_neg | at least 19 mV | 20.93 mV | ff_cold, sample 2 | extracted core |
-| trim_lsb_pos, trim_lsb_neg | 0.6 to 1.0 mV | 0.665 and 0.931 mV | ff_cold, ss_hot | extracted core |
+| trim_lsb_pos, trim_lsb_neg | 0.6 to 1.0 mV | 0.665 to 0.931 mV | ff_cold, ss_hot | extracted core |
 | past_span_code_pos, past_span_code_neg | 31.5 toward the null | 31.5 | tt, ±30 mV planted | extracted core |
 | past_span_done_pos, past_span_done_neg | at most 16 us | 11.50 us | tt | extracted core |
-| power | at most 0.6 mW | 0.585 mW | tt | extracted core |
+| model_gain | at most 1% | 0.028% | ss_cold | model against transistors |
+| logic_bench, logic_reset | 0 | 0 | Icarus | RTL |
+| logic_abort_overlap, logic_abort_unknown | 0 | 0 | Icarus | RTL and gate netlist |
+| flow_route | 0 violations | 0 | sky130hd | routed netlist |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 46.99 ns, 0.824 ns | slow, 5% derate | routed netlist |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 48.86 ns, 0.100 ns | fast, 5% derate | routed netlist |
+| offset_raw | printed | -2.36 to +4.17 mV | 32 runs | extracted core |
+| cmrr_dc_stretch | at least 90 dB (goal) | 75.2 dB, missed | ss_cold, sample 10 | extracted core |
+| noise_in | at most 30 uV (goal) | 41.9 uV, missed | tt, estimated from .noise | extracted core |
+
+The drawn blocks' own rows in the same run were copy_error 0.743%
+(ss_cold, sample 7, limit 2.8%), sub_gain_error +1.475% (ff_cold, sample 6,
+limit ±1.8%) and gain_res_ratio -0.467% (ff_cold, sample 6, limit ±1%), each on its extraction with DRC and LVS clean. The areas are
+71,477 um² (fdccii), 46,777 um² (subtractor) and 2,441 um² (gain_res), from
+their LVS figures, so the drawn core covers 120,695 um². @FAULTS@
 
 ## 6 Building and testing
 
