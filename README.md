@@ -107,7 +107,7 @@ doc/figures.
 
 The table gives the worst figure of every row over its corners, common-mode
 points and mismatch samples, from one whole `signoff run` of commit ff8460e
-on a clean clone (`bash .ci/run`, @CITIME@ on 8 cores, every configuration
+on a clean clone (`bash .ci/run`, 55 minutes on 8 cores, every configuration
 `SIGNOFF PASS`). fdccii, subtractor and gain_res are simulated from their
 extraction (capacitance only) and the other leaves from their schematics,
 which the sign-off reports as "met on the schematic". The schematic column
@@ -154,7 +154,15 @@ The drawn blocks' own rows in the same run were copy_error 0.743%
 (ss_cold, sample 7, limit 2.8%), sub_gain_error +1.475% (ff_cold, sample 6,
 limit ±1.8%) and gain_res_ratio -0.467% (ff_cold, sample 6, limit ±1%), each on its extraction with DRC and LVS clean. The areas are
 71,477 um² (fdccii), 46,777 um² (subtractor) and 2,441 um² (gain_res), from
-their LVS figures, so the drawn core covers 120,695 um². @FAULTS@
+their LVS figures, so the drawn core covers 120,695 um². All five planted faults were caught in that run. The series PMOS gates on
+the wrong control failed function_tt, the decimal slip on the trim DAC's bias
+sink failed power, a fifth finger on the output device of the Z- Wilson pair
+failed gain_100k here and LVS in the subtractor's own run, an inverted sign
+bit failed logic_bench, and conn taken from the isolated flop alone failed
+logic_abort_overlap. The run took 55 minutes against the 30 that CI aims at,
+with other simulations sharing the cores. Its spec stage alone took 2,805 s,
+most of it in the 43 whole-circuit transients of about 215 CPU seconds each
+and the 16 trim runs. Every commit after ff8460e changes documents only.
 
 ## 6 Building and testing
 
