@@ -35,6 +35,9 @@ hzn     sense_n 0 vzn 1
 .control
 op
 write follower_op.raw v(xp) v(xn) i(vzp) i(vzn) i(vsxp) i(vsxn)
+
+* every node, for the mismatch copies' starting point
+write follower_nodes.raw all
 let iz_p_quiet_na = i(vzp) * 1e9
 let iz_n_quiet_na = i(vzn) * 1e9
 echo "iz_p_quiet_na = $&iz_p_quiet_na"
