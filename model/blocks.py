@@ -1,242 +1,61 @@
 # ============================================================================
 # blocks.py    block testbenches that parameterise the model
 # ============================================================================
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from .ngspice import SimulationError, run_deck
+from .ngspice import SimulationError, block_deck, mismatch_header, run_deck
 from .raw import RawError
 
-VCM   = 0.9      # input and X common mode (V)
-SWEEP = "ac dec 20 100 1g"
-NOISE = "noise {output} {source} dec 20 1k 1meg"
-
-SUPPLY = """
-* supply through a bond wire, bias from the bias cell
-vsupply supply 0 dc {vdd} ac 0
-lbond   supply vdd_wire 2n
-rbond   vdd_wire vdd 0.1
-ibias   0 ibias {ibias}
-xbias   vdd 0 ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
-"""
+COPIES = 3          # per mismatch deck, as make_mismatch.py types them
+RUNS   = 10         # runs of each mismatch deck, each with its own seed
 
 # ----------------------------------------------------------------------------
-# resistor units, output load and input switches
+# decks and the raw files each one writes
 # ----------------------------------------------------------------------------
-PASSIVES = SUPPLY + f"""
-* RX between held X nodes
-vxp     xp 0 dc {VCM} ac 0
-vxn     xn 0 dc {VCM}
+DAC_CODES = ["zero", "w1", "w2", "w4", "w8", "w16", "half", "full",
+             "minus_w1", "minus_w2", "minus_w4", "minus_w8", "minus_w16", "minus_half", "minus_full"]
+MISMATCH_DAC_CODES = ["zero", "w1", "w2", "w4", "w8", "w16", "half"]
 
-* RL, vref feed, idle comparator and 2 pF, driven at out
-vo      out 0 dc {{vref}} ac 0
-vrefsrc ref_src 0 {{vref}}
-rref    ref_src vref 10
-xres    xp xn out vref 0 gain_res
-cload   out 0 2p
-xcmp    vdd 0 out vref 0 0 cmp_out ibn_cmp comparator
+RAWS = {
+    "passives":            ["passives_op.raw", "passives_rx.raw", "passives_load.raw"],
+    "subtractor":          ["subtractor_op.raw", "subtractor_zp.raw", "subtractor_zn.raw",
+                            "subtractor_out.raw", "subtractor_supply.raw"],
+    "subtractor_noise":    ["subtractor_noise.raw"],
+    "follower":            ["follower_op.raw", "follower_dm.raw", "follower_cm.raw", "follower_yzp.raw",
+                            "follower_yzn.raw", "follower_supply.raw", "follower_noise.raw", "follower_nodes.raw"],
+    "dac":                 [f"dac_{code}.raw" for code in DAC_CODES]
+                           + ["dac_zero_supply.raw", "dac_full_supply.raw", "dac_yzp.raw", "dac_yzn.raw"],
+    "whole_ac":            ["whole_ac.raw"],
+    "passives_mismatch":   ["passives_mismatch.raw"],
+    "subtractor_mismatch": ["subtractor_mismatch_op.raw", "subtractor_mismatch_zp.raw",
+                            "subtractor_mismatch_zn.raw"],
+    "follower_mismatch":   ["follower_mismatch_op.raw", "follower_mismatch_ac.raw"],
+    "dac_mismatch":        [f"dac_mismatch_{code}.raw" for code in MISMATCH_DAC_CODES],
+    "comparator_mismatch": ["comparator_mismatch.raw"],
+}
 
-* series gates on, 1 mV across each
-vswp    sw_inp 0 dc {VCM}
-vswn    sw_inn 0 dc {VCM}
-vswyp   sw_yp 0 dc {VCM - 1e-3}
-vswyn   sw_yn 0 dc {VCM - 1e-3}
-xswitch vdd 0 sw_inp sw_inn sw_yp sw_yn vdd 0 input_switch
+# Fixed seeds: run r of a mismatch deck takes its base plus r, at every corner.
+SEEDS = {
+    "passives_mismatch":   100,
+    "subtractor_mismatch": 200,
+    "follower_mismatch":   300,
+    "dac_mismatch":        400,
+    "comparator_mismatch": 500,
+}
 
-.control
-op
-write passives_op.raw i(vswp) i(vswn)
-alter @vxp[acmag] = 1
-{SWEEP}
-write passives_rx.raw i(vxp)
-alter @vxp[acmag] = 0
-alter @vo[acmag] = 1
-{SWEEP}
-write passives_load.raw v(out) v(vref) i(vo)
-.endc
-.end
-"""
-
-# ----------------------------------------------------------------------------
-# subtractor, ideal current drive at Z, out held at vref
-# ----------------------------------------------------------------------------
-SUBTRACTOR = SUPPLY + f"""
-izp     0 zp dc 0 ac 0
-izn     0 zn dc 0 ac 0
-vout    out 0 dc {{vref}} ac 0
-xsub    vdd 0 zp zn zp zn out ibn_sub ibp_sub subtractor
-
-.control
-op
-write subtractor_op.raw v(zp) v(zn) i(vout)
-alter @izp[acmag] = 1
-{SWEEP}
-write subtractor_zp.raw v(zp) v(zn) i(vout)
-alter @izp[acmag] = 0
-alter @izn[acmag] = 1
-{SWEEP}
-write subtractor_zn.raw v(zp) v(zn) i(vout)
-alter @izn[acmag] = 0
-alter @vout[acmag] = 1
-{SWEEP}
-write subtractor_out.raw i(vout)
-alter @vout[acmag] = 0
-alter @vsupply[acmag] = 1
-{SWEEP}
-write subtractor_supply.raw v(zp) v(zn) i(vout)
-.endc
-.end
-"""
-
-# ----------------------------------------------------------------------------
-# subtractor noise into its real load
-# ----------------------------------------------------------------------------
-SUBTRACTOR_NOISE = SUPPLY + f"""
-izp     0 zp dc 0 ac 1
-izn     0 zn dc 0
-xsub    vdd 0 zp zn zp zn out ibn_sub ibp_sub subtractor
-vrefsrc ref_src 0 {{vref}}
-rref    ref_src vref 10
-vx      x 0 dc {VCM}
-xres    x x out vref 0 gain_res
-cload   out 0 2p
-
-.control
-{NOISE.format(output="v(out)", source="izp")}
-setplot previous
-write subtractor_noise.raw inoise_spectrum
-.endc
-.end
-"""
-
-# ----------------------------------------------------------------------------
-# conveyor with the real RX, Z held at the subtractor's input level
-# ----------------------------------------------------------------------------
-FOLLOWER = SUPPLY + f"""
-vcm     cm 0 dc {VCM} ac 0
-vdiff   diff 0 dc 0 ac 1
-eplus   yp cm diff 0 0.5
-eminus  yn cm diff 0 -0.5
-xconv   vdd 0 yp yn xp xn xp xn zp zn ibn_fd ibp_fd fdccii
-vrl     rl_end 0 dc {{vref}}
-xres    xp xn rl_end rl_end 0 gain_res
-vzp     zp 0 dc @VZP@ ac 0
-vzn     zn 0 dc @VZN@ ac 0
-
-* Z currents as voltages for .noise, 1 V per A
-hzp     sense_p 0 vzp 1
-hzn     sense_n 0 vzn 1
-
-.control
-op
-write follower_op.raw v(xp) v(xn) i(vzp) i(vzn)
-{SWEEP}
-write follower_dm.raw v(xp) v(xn) i(vzp) i(vzn)
-alter @vdiff[acmag] = 0
-alter @vcm[acmag] = 1
-{SWEEP}
-write follower_cm.raw v(xp) v(xn) i(vzp) i(vzn)
-alter @vcm[acmag] = 0
-alter @vzp[acmag] = 1
-{SWEEP}
-write follower_yzp.raw i(vzp)
-alter @vzp[acmag] = 0
-alter @vzn[acmag] = 1
-{SWEEP}
-write follower_yzn.raw i(vzn)
-alter @vzn[acmag] = 0
-alter @vsupply[acmag] = 1
-{SWEEP}
-write follower_supply.raw i(vzp) i(vzn)
-alter @vsupply[acmag] = 0
-alter @vdiff[acmag] = 1
-{NOISE.format(output="v(sense_p,sense_n)", source="vdiff")}
-setplot previous
-write follower_noise.raw inoise_spectrum
-.endc
-.end
-"""
-
-# ----------------------------------------------------------------------------
-# trim DAC into held Z nodes
-# ----------------------------------------------------------------------------
-DAC_PINS = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "half"]
-
-# name, high pins
-DAC_CODES = [
-    ("zero",      []),
-    ("w1",        ["trim0"]),
-    ("w2",        ["trim1"]),
-    ("w4",        ["trim2"]),
-    ("w8",        ["trim3"]),
-    ("w16",       ["trim4"]),
-    ("half",      ["half"]),
-    ("full",      ["trim4", "trim3", "trim2", "trim1", "trim0", "half"]),
-    ("minus_w1",  ["trim5", "trim0"]),
-    ("minus_half", ["trim5", "half"]),
-    ("minus_full", ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "half"]),
-]
-
-
-def dac_deck(vdd):
-    lines = [SUPPLY, "vzp     zp 0 dc @VZP@ ac 0", "vzn     zn 0 dc @VZN@ ac 0"]
-    for pin in DAC_PINS:
-        lines.append(f"v{pin:<6} {pin} 0 dc 0")
-    lines.append("xtrim   vdd 0 zp zn " + " ".join(DAC_PINS) + " ibp_dac trim_dac")
-    lines += ["", ".control"]
-    high = set()
-    for name, pins in DAC_CODES:
-        for pin in DAC_PINS:
-            wanted = pin in pins
-            if wanted != (pin in high):
-                lines.append(f"alter @v{pin}[dc] = {vdd if wanted else 0}")
-        high = set(pins)
-        lines += ["op", f"write dac_{name}.raw i(vzp) i(vzn)"]
-        if name in ("zero", "full"):
-            lines += ["alter @vsupply[acmag] = 1", SWEEP, f"write dac_{name}_supply.raw i(vzp) i(vzn)",
-                      "alter @vsupply[acmag] = 0"]
-        if name == "zero":
-            lines += ["alter @vzp[acmag] = 1", SWEEP, "write dac_yzp.raw i(vzp)", "alter @vzp[acmag] = 0",
-                      "alter @vzn[acmag] = 1", SWEEP, "write dac_yzn.raw i(vzn)", "alter @vzn[acmag] = 0"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+# The conveyor copies start from the nominal operating point, because from
+# zero the copies together need minutes of gmin stepping. Nets that are copy
+# ports carry the copy number at the top level, and the shared drive and the
+# nominal deck's noise probes have no counterpart.
+FOLLOWER_PORTS  = ("drive_p", "drive_n", "xp", "xn", "zp", "zn")
+FOLLOWER_SHARED = ("cm", "diff", "sense_p", "sense_n")
 
 
 # ----------------------------------------------------------------------------
-# whole amplifier as transistors, as the ac testbench drives it
-# ----------------------------------------------------------------------------
-def whole_deck(root):
-    return f"""
-.include "{root}/spice/tinyshunt.spice"
-vsupply supply 0 {{vdd}}
-lbond   supply vdd_wire 2n
-rbond   vdd_wire vdd 0.1
-
-vcm     cm 0 {VCM}
-vdiff   diff 0 dc 0 ac 1
-eplus   src_p cm diff 0 0.5
-eminus  src_n cm diff 0 -0.5
-rinp    src_p inp 100
-rinn    src_n inn 100
-
-vrefsrc ref_src 0 {{vref}}
-rref    ref_src vref 10
-ibias   0 ibias {{ibias}}
-
-xdut vdd 0 inp inn vref ibias out vdd 0 0 0 0 0 0 0 0 0 0 cmp_out tinyshunt
-cload out 0 2p
-
-.control
-{SWEEP}
-write whole_ac.raw v(out)
-.endc
-.end
-"""
-
-
-# ----------------------------------------------------------------------------
-# sweeps and runs
+# sweeps
 # ----------------------------------------------------------------------------
 def _scalar(plots, raw, vector):
     plot = plots[raw][0]
@@ -244,6 +63,14 @@ def _scalar(plots, raw, vector):
     if value.size != 1:
         raise SimulationError(f"{raw}: {vector} has {value.size} points, one expected")
     return float(np.real(value[0]))
+
+
+def _point(plots, raw, vector):
+    plot = plots[raw][0]
+    value = plot[vector]
+    if value.size != 1:
+        raise SimulationError(f"{raw}: {vector} has {value.size} points, one expected")
+    return complex(value[0])
 
 
 def _sweep(plots, raw, vector, frequency=None):
@@ -264,51 +91,88 @@ def _noise(plots, raw):
 # ----------------------------------------------------------------------------
 # block runs
 # ----------------------------------------------------------------------------
+def follower_nodesets(plots):
+    plot = plots["follower_nodes.raw"][0]
+    lines = []
+    for name in plot.names:
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        net = name[2:-1]
+        if net in FOLLOWER_SHARED:
+            continue
+        value = float(np.real(plot[name][0]))
+        for n in range(1, COPIES + 1):
+            target = f"{net}{n}" if net in FOLLOWER_PORTS else f"x{n}.{net}"
+            lines.append(f".nodeset v({target})={value:.6g}")
+    if not lines:
+        raise SimulationError("follower_nodes.raw holds no node voltages")
+    return "\n".join(lines)
+
+
+class BlockRuns:
+    def __init__(self, corner):
+        self.corner = corner
+        self.folder = os.path.join(corner.root, "benches", "blocks")
+        self.cpu = {}
+        with open(corner.header) as handle:
+            self.header = handle.read()
+
+    def run(self, name, values=None):
+        text = block_deck(self.corner, os.path.join(self.folder, f"{name}.sp"), values)
+        plots, self.cpu[name] = run_deck(self.corner, name, text, RAWS[name])
+        return plots
+
+    def run_mismatch(self, name, run, values=None, netlist_lines=""):
+        seed = SEEDS[name] + run
+        label = f"{name}_{run}"
+        header = os.path.join(self.corner.folder, "blocks", f"header_seed_{seed}.spice")
+        os.makedirs(os.path.dirname(header), exist_ok=True)
+        with open(header, "w") as handle:
+            handle.write(mismatch_header(self.header, seed))
+        text = block_deck(self.corner, os.path.join(self.folder, f"{name}.sp"), values, header, netlist_lines)
+        plots, self.cpu[label] = run_deck(self.corner, label, text, RAWS[name], subfolder=label)
+        return plots
+
+
 def run_blocks(corner):
-    def first(job):
-        return job()
+    """Runs every block deck at the corner, two at a time, and returns the parameters, plots and CPU times."""
+    runs = BlockRuns(corner)
+    plots = {}
+    copies = {name: [] for name in SEEDS}
 
-    def passives():
-        return run_deck(corner, "passives", PASSIVES,
-                        ["passives_op.raw", "passives_rx.raw", "passives_load.raw"])
-
-    def subtractor():
-        return run_deck(corner, "subtractor", SUBTRACTOR,
-                        ["subtractor_op.raw", "subtractor_zp.raw", "subtractor_zn.raw",
-                         "subtractor_out.raw", "subtractor_supply.raw"])
-
-    def subtractor_noise():
-        return run_deck(corner, "subtractor_noise", SUBTRACTOR_NOISE, ["subtractor_noise.raw"])
-
-    # Two ngspice processes at a time. The conveyor and DAC need the Z level
-    # that the subtractor sets, so they run second.
+    # The conveyor and DAC decks hold Z at the level that the subtractor
+    # sets, and the conveyor copies start from the nominal conveyor, so those
+    # wait for it.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        plots = {}
-        for result in pool.map(first, [subtractor, passives]):
-            plots.update(result)
-        vzp = _scalar(plots, "subtractor_op.raw", "v(zp)")
-        vzn = _scalar(plots, "subtractor_op.raw", "v(zn)")
+        nominal = {name: pool.submit(runs.run, name)
+                   for name in ["subtractor", "passives", "subtractor_noise", "whole_ac"]}
+        plots.update(nominal["subtractor"].result())
+        levels = {"vz_p": _scalar(plots, "subtractor_op.raw", "v(zp)"),
+                  "vz_n": _scalar(plots, "subtractor_op.raw", "v(zn)")}
+        nominal["follower"] = pool.submit(runs.run, "follower", levels)
+        nominal["dac"] = pool.submit(runs.run, "dac", levels)
 
-        def fill(text):
-            return text.replace("@VZP@", f"{vzp:.6f}").replace("@VZN@", f"{vzn:.6f}")
+        pending = [(name, pool.submit(runs.run_mismatch, name, run))
+                   for name in ["comparator_mismatch", "passives_mismatch", "subtractor_mismatch"]
+                   for run in range(1, RUNS + 1)]
+        pending += [("dac_mismatch", pool.submit(runs.run_mismatch, "dac_mismatch", run, levels))
+                    for run in range(1, RUNS + 1)]
+        plots.update(nominal["follower"].result())
+        nodesets = follower_nodesets(plots)
+        pending += [("follower_mismatch", pool.submit(runs.run_mismatch, "follower_mismatch", run, levels, nodesets))
+                    for run in range(1, RUNS + 1)]
 
-        def follower():
-            return run_deck(corner, "follower", fill(FOLLOWER),
-                            ["follower_op.raw", "follower_dm.raw", "follower_cm.raw", "follower_yzp.raw",
-                             "follower_yzn.raw", "follower_supply.raw", "follower_noise.raw"])
+        for future in nominal.values():
+            plots.update(future.result())
+        for name, future in pending:
+            copies[name].append(future.result())
 
-        def dac():
-            raws = [f"dac_{name}.raw" for name, _ in DAC_CODES]
-            raws += ["dac_zero_supply.raw", "dac_full_supply.raw", "dac_yzp.raw", "dac_yzn.raw"]
-            return run_deck(corner, "dac", fill(dac_deck(corner.vdd)), raws)
-
-        for result in pool.map(first, [follower, dac, subtractor_noise]):
-            plots.update(result)
-    return collect(plots, vzp, vzn)
+    parameters = collect(plots, levels["vz_p"], levels["vz_n"])
+    parameters.update(collect_mismatch(copies))
+    return parameters, plots, runs.cpu
 
 
-def run_whole(corner):
-    plots = run_deck(corner, "whole", whole_deck(corner.root), ["whole_ac.raw"])
+def whole_response(plots):
     plot = plots["whole_ac.raw"][0]
     return np.real(plot.scale), plot["v(out)"]
 
@@ -361,7 +225,7 @@ def collect(plots, vzp, vzn):
         p["fd_noise_frequency"], p["fd_noise"] = _noise(plots, "follower_noise.raw")
 
         # trim DAC
-        for name, _ in DAC_CODES:
+        for name in DAC_CODES:
             p[f"dac_{name}_p"] = scalar(f"dac_{name}.raw", "i(vzp)")
             p[f"dac_{name}_n"] = scalar(f"dac_{name}.raw", "i(vzn)")
         p["y_dac_p"] = sweep("dac_yzp.raw", "i(vzp)")
@@ -369,6 +233,68 @@ def collect(plots, vzp, vzn):
         for name in ("zero", "full"):
             p[f"dac_{name}_supply_p"] = sweep(f"dac_{name}_supply.raw", "i(vzp)")
             p[f"dac_{name}_supply_n"] = sweep(f"dac_{name}_supply.raw", "i(vzn)")
+    except RawError as error:
+        raise SimulationError(str(error))
+    return p
+
+
+# ----------------------------------------------------------------------------
+# per-copy figures from the mismatch decks
+# ----------------------------------------------------------------------------
+def collect_mismatch(copies):
+    """Per-copy figures over every run of each mismatch deck, copies in run order."""
+    def gather(name, figure):
+        values = []
+        for plots in copies[name]:
+            for n in range(1, COPIES + 1):
+                values.append(figure(plots, n))
+        if len(values) != RUNS * COPIES:
+            raise SimulationError(f"{name}: {len(values)} copies, {RUNS * COPIES} expected")
+        return np.array(values)
+
+    def point(raw, vector):
+        return lambda plots, n: _point(plots, raw, vector.format(n=n))
+
+    def scalar(raw, vector):
+        return lambda plots, n: _scalar(plots, raw, vector.format(n=n))
+
+    def ratio(raw, top, bottom):
+        return lambda plots, n: (_point(plots, raw, top.format(n=n)) / _point(plots, raw, bottom.format(n=n))).real
+
+    try:
+        p = {}
+
+        # resistor units, driven at 100 Hz
+        p["mm_rx"] = -1 / gather("passives_mismatch", point("passives_mismatch.raw", "i(vxp{n})")).real
+        p["mm_rl"] = -1 / gather("passives_mismatch", point("passives_mismatch.raw", "i(vo{n})")).real
+
+        # subtractor gains and quiet current
+        p["mm_a_p"] = gather("subtractor_mismatch", point("subtractor_mismatch_zp.raw", "i(vout{n})")).real
+        p["mm_a_n"] = -gather("subtractor_mismatch", point("subtractor_mismatch_zn.raw", "i(vout{n})")).real
+        p["mm_i_out_quiet"] = gather("subtractor_mismatch", scalar("subtractor_mismatch_op.raw", "i(vout{n})"))
+
+        # conveyor copy ratios against each copy's own X current, and Z at rest
+        ac = "follower_mismatch_ac.raw"
+        p["mm_copy_p"] = gather("follower_mismatch", ratio(ac, "i(vzp{n})", "i(vsxp{n})"))
+        p["mm_copy_n"] = gather("follower_mismatch", ratio(ac, "i(vzn{n})", "i(vsxn{n})"))
+        p["mm_iz_p_quiet"] = gather("follower_mismatch", scalar("follower_mismatch_op.raw", "i(vzp{n})"))
+        p["mm_iz_n_quiet"] = gather("follower_mismatch", scalar("follower_mismatch_op.raw", "i(vzn{n})"))
+
+        # DAC currents of each weight, and the zero-code leakage
+        for code in MISMATCH_DAC_CODES:
+            raw = f"dac_mismatch_{code}.raw"
+            p[f"mm_dac_{code}_p"] = gather("dac_mismatch", scalar(raw, "i(vzp{n})"))
+            p[f"mm_dac_{code}_n"] = gather("dac_mismatch", scalar(raw, "i(vzn{n})"))
+
+        # comparator trip points at out
+        raw = "comparator_mismatch.raw"
+        for plots in copies["comparator_mismatch"]:
+            missing = _scalar(plots, raw, "missing")
+            unclean = _scalar(plots, raw, "unclean_runs")
+            if missing or unclean:
+                raise SimulationError(f"comparator_mismatch: {missing:.0f} copies without a trip point, "
+                                      f"{unclean:.0f} decisions not at a rail")
+        p["mm_comparator"] = gather("comparator_mismatch", scalar(raw, "offset{n}"))
     except RawError as error:
         raise SimulationError(str(error))
     return p

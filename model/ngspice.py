@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import threading
 
 from .raw import RawError, read_raw
 
@@ -51,8 +52,77 @@ class Corner:
             raise SimulationError(f"no spice/tinyshunt.spice under {self.root}")
 
 
-def run_deck(corner, name, body, raws, timeout=600):
-    folder = os.path.join(corner.folder, "blocks")
+# ----------------------------------------------------------------------------
+# decks from benches/blocks at the corner
+# ----------------------------------------------------------------------------
+def substitute_params(text, values, where):
+    """Rewrites each default .param line of a deck with the value given."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.IGNORECASE | re.MULTILINE)
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise SimulationError(f"{where}: {len(found)} lines '.param {name} = ...', exactly one expected")
+        text = pattern.sub(f".param {name} = {value:.9g}", text)
+    return text
+
+
+def mismatch_header(text, seed):
+    """Header text with mismatch on and the seed given."""
+    swaps = [(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", ".param MC_MM_SWITCH=1"),
+             (r"^\.option\s+seed\s*=\s*\d+\s*$", f".option seed={int(seed)}")]
+    for pattern, line in swaps:
+        pattern = re.compile(pattern, re.IGNORECASE | re.MULTILINE)
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise SimulationError(f"header holds {len(found)} lines matching {pattern.pattern}, exactly one expected")
+        text = pattern.sub(line, text)
+    return text
+
+
+def resolve_includes(text, root, where):
+    """Makes a deck's own includes absolute: $VARIABLES expanded, relative paths from the project root."""
+    def resolve(match):
+        path = os.path.expandvars(match.group(2).strip().strip('"'))
+        if "$" in path:
+            raise SimulationError(f"{where}: unset variable in '{match.group(0).strip()}'")
+        if not os.path.isabs(path):
+            path = os.path.join(root, path)
+        if not os.path.isfile(path):
+            raise SimulationError(f"{where}: no file {path} to include")
+        return f'{match.group(1)} "{path}"'
+
+    return re.sub(r"^(\.include)\s+(.+)$", resolve, text, flags=re.IGNORECASE | re.MULTILINE)
+
+
+def block_deck(corner, path, values=None, header=None, netlist_lines=""):
+    """A deck of benches/blocks at the corner: its title, the corner's header and cells, then its body.
+
+    netlist_lines, such as .nodeset lines, go in ahead of the control section.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}")
+    if not lines or not lines[0].startswith("*"):
+        raise SimulationError(f"{path} has no title line")
+    body = substitute_params("\n".join(lines[1:]), values or {}, path)
+    body = resolve_includes(body, corner.root, path)
+    if netlist_lines:
+        control = re.search(r"^\.control\s*$", body, re.IGNORECASE | re.MULTILINE)
+        if not control:
+            raise SimulationError(f"{path} has no control section")
+        body = body[:control.start()] + netlist_lines.rstrip() + "\n" + body[control.start():]
+    header = corner.header if header is None else header
+    return f'{lines[0]}\n.include "{header}"\n.include "{corner.netlist}"\n{body}\n'
+
+
+# ----------------------------------------------------------------------------
+# one batch run
+# ----------------------------------------------------------------------------
+def run_deck(corner, name, text, raws, timeout=600, subfolder=""):
+    """Runs one deck in the blocks folder and returns its plots and the CPU seconds ngspice took."""
+    folder = os.path.join(corner.folder, "blocks", subfolder)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
@@ -63,25 +133,33 @@ def run_deck(corner, name, body, raws, timeout=600):
 
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
-        handle.write(f"* {name}.sp    model block bench at {corner.name}\n")
-        handle.write(f'.include "{corner.header}"\n')
-        handle.write(f'.include "{corner.netlist}"\n')
-        handle.write(body)
+        handle.write(text)
 
+    # os.wait4 gives this child's own CPU time, which stays right when two
+    # runs share the process.
     log = os.path.join(folder, f"{name}.log")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not installed")
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice timed out after {timeout} s")
+    expired = threading.Event()
     with open(log, "w") as handle:
-        handle.write(result.stdout)
-        handle.write(result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit code {result.returncode}, see {log}")
-    match = FAILURES.search(result.stdout + result.stderr)
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not installed")
+        timer = threading.Timer(timeout, lambda: (expired.set(), process.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    if expired.is_set():
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s")
+    with open(log) as handle:
+        output = handle.read()
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {process.returncode}, see {log}")
+    match = FAILURES.search(output)
     if match:
         raise SimulationError(f"{name}: ngspice reported '{match.group(0).strip()}', see {log}")
 
@@ -91,4 +169,4 @@ def run_deck(corner, name, body, raws, timeout=600):
             plots[raw] = read_raw(os.path.join(folder, raw))
         except RawError as error:
             raise SimulationError(f"{name}: {error}")
-    return plots
+    return plots, cpu
