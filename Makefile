@@ -117,7 +117,8 @@ MODEL_CORNERS := tt ss_cold ss_hot ff_cold
 model-test:
 	python3 -m pytest tests -q
 
-# Long records from the model: calibration yield and the ripple spectrum. Each
+# Long records from the model: calibration yield over the measured spreads,
+# per-sample residuals and gains as CSV, and the ripple spectrum. Each
 # corner's parameters are copied out, because every signoff sim empties its
 # run folder.
 yield: all
@@ -125,6 +126,7 @@ yield: all
 	@for corner in $(MODEL_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --samples 0 || exit 1; \
 	  cp build/signoff/tinyshunt.sim.model/spec/model/$$corner/model_parameters.json build/model/$$corner.json || exit 1; \
+	  cp build/signoff/tinyshunt.sim.model/spec/model/$$corner/model_spreads.json build/model/$${corner}_spreads.json || exit 1; \
 	done
 	python3 -m model.records build/model $(MODEL_CORNERS:%=build/model/%.json)
 

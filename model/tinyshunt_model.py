@@ -7,16 +7,15 @@ from scipy.integrate import trapezoid
 BOLTZMANN = 1.380649e-23
 
 # ----------------------------------------------------------------------------
-# mismatch budgets (sigma, relative or input-referred)
+# terms of the offset budget that are not mismatch
 # ----------------------------------------------------------------------------
-SIGMA_RATIO_RL_RX = 0.002
-SIGMA_COPY        = 0.005
-SIGMA_SUBTRACTOR  = 0.005
-SIGMA_OFFSET_RAW  = 3e-3       # V, input-referred
-SIGMA_COMPARATOR  = 1e-3       # V at out
-SIGMA_DAC_UNIT    = 0.01
-INJECTION_MAX     = 0.1e-3     # V, input-referred, uniform
-SETTLING_MAX      = 0.05e-3    # V, input-referred, uniform
+# Charge injection at the return to normal mode and settling between strobes
+# are not simulated by the block decks. They stay bounded budget terms,
+# drawn uniform within these bounds (V, input-referred).
+BOUNDED_TERMS = {
+    "injection": 0.1e-3,
+    "settling":  0.05e-3,
+}
 
 OFFSET_LIMIT = 1.5e-3
 GAIN_TARGET  = 10.0
@@ -137,11 +136,21 @@ class TinyshuntModel:
     # ------------------------------------------------------------------------
     # offset and trim, input-referred
     # ------------------------------------------------------------------------
+    def offset_from(self, iz_p, iz_n, i_out, dac_p, dac_n):
+        out = self.out_from_z(iz_p + dac_p, iz_n + dac_n) + i_out * self.node_impedance()
+        return float(np.real(out[0] / self.gain()[0]))
+
     def offset(self):
-        current = self.out_from_z(self.p["iz_p_quiet"] + self.p["dac_zero_p"],
-                                  self.p["iz_n_quiet"] + self.p["dac_zero_n"])
-        current = current + self.p["i_out_quiet"] * self.node_impedance()
-        return float(np.real(current[0] / self.gain()[0]))
+        return self.offset_from(self.p["iz_p_quiet"], self.p["iz_n_quiet"], self.p["i_out_quiet"],
+                                self.p["dac_zero_p"], self.p["dac_zero_n"])
+
+    def copy_offsets(self):
+        """Raw input-referred offset of each mismatch copy, from its DC quantities."""
+        names = ["mm_iz_p_quiet", "mm_iz_n_quiet", "mm_i_out_quiet", "mm_dac_zero_p", "mm_dac_zero_n"]
+        columns = [np.asarray(self.p[name], dtype=float) for name in names]
+        if len({column.size for column in columns}) != 1:
+            raise ModelError("mismatch copies differ in number between decks")
+        return np.array([self.offset_from(*row) for row in zip(*columns)])
 
     def dac_currents(self, magnitude, negative=False, half=0):
         if not 0 <= magnitude <= 31:
@@ -149,10 +158,7 @@ class TinyshuntModel:
         side = "n" if negative else "p"
         prefix = "minus_" if negative else ""
         zero = self.p[f"dac_zero_{side}"]
-        if negative:
-            total = magnitude * (self.p["dac_minus_w1_n"] - zero)
-        else:
-            total = sum(self.p[f"dac_w{weight}_p"] - zero for weight in WEIGHTS if magnitude & weight)
+        total = sum(self.p[f"dac_{prefix}w{weight}_{side}"] - zero for weight in WEIGHTS if magnitude & weight)
         if half:
             total += self.p[f"dac_{prefix}half_{side}"] - zero
         return (0.0, total) if negative else (total, 0.0)
@@ -223,34 +229,101 @@ def successive_approximation(residual, compare):
     return magnitude, negative
 
 
-def calibration_yield(model, samples=10000, seed=1):
+def relative_sigma(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.mean(values) == 0:
+        raise ModelError("a spread needs at least two finite values of nonzero mean")
+    return float(np.std(values, ddof=1) / abs(np.mean(values)))
+
+
+def mismatch_spreads(model):
+    """Spreads of the mismatch copies that the model bench simulated at this corner."""
+    p = model.p
+    try:
+        offsets = model.copy_offsets()
+        comparator = np.asarray(p["mm_comparator"], dtype=float)
+        spreads = {
+            "copy_p":          relative_sigma(p["mm_copy_p"]),
+            "copy_n":          relative_sigma(p["mm_copy_n"]),
+            "subtractor_p":    relative_sigma(p["mm_a_p"]),
+            "subtractor_n":    relative_sigma(p["mm_a_n"]),
+            "ratio_rl_rx":     relative_sigma(np.asarray(p["mm_rl"]) / np.asarray(p["mm_rx"])),
+            "offset_raw":      float(np.std(offsets, ddof=1)),
+            "offset_raw_mean": float(np.mean(offsets)),
+            "comparator":      float(np.std(comparator, ddof=1)),
+            "comparator_mean": float(np.mean(comparator)),
+        }
+        # The DAC's own bias moves every weight together, so the spread of
+        # its full scale is kept apart from each weight's share of it.
+        zero = np.asarray(p["mm_dac_zero_p"], dtype=float)
+        currents = {name: np.asarray(p[f"mm_dac_{name}_p"], dtype=float) - zero
+                    for name in ("w1", "w2", "w4", "w8", "w16", "half")}
+        full = sum(currents[f"w{weight}"] for weight in WEIGHTS)
+        spreads["dac_scale"] = relative_sigma(full)
+        for name, current in currents.items():
+            spreads[f"dac_{name}"] = relative_sigma(current / full)
+    except KeyError as error:
+        raise ModelError(f"no mismatch figure {error.args[0]}")
+    return spreads
+
+
+def calibration_yield(model, spreads, samples=10000, seed=1, bounded=None, compare_at=100e3):
+    """Calibrates mismatch samples drawn from the measured spreads and returns residuals, gains and codes.
+
+    spreads holds relative sigmas (copy_p, copy_n, subtractor_p, subtractor_n,
+    ratio_rl_rx, dac_scale, and dac_w1 to dac_w16 and dac_half as shares of
+    the full scale), the raw input-referred offset sigma (V) and the
+    comparator trip point at out (mean and sigma, V).
+    """
+    bounded = BOUNDED_TERMS if bounded is None else bounded
     generator = np.random.default_rng(seed)
-    gain = abs(model.gain()[0])
+    gain_dc = abs(model.gain()[0])
+    gain = abs(model.gain()[model.at(compare_at)])
     systematic = model.offset()
-    steps = {negative: (model.lsb(negative), model.half_step(negative)) for negative in (False, True)}
+
+    # Signed input-referred step of each weight and of the half unit, on
+    # either side, as the corner's DAC deck measured them.
+    steps = {negative: {weight: model.trim_offset(weight, negative) for weight in WEIGHTS}
+             for negative in (False, True)}
+    halves = {negative: model.trim_offset(0, negative, 1) for negative in (False, True)}
+
+    # Gain shares of the two Z paths at low frequency
+    k_p, k_n = (np.abs(ratio[0]) for ratio in model.copy_ratios())
+    path_p = k_p * abs(model.p["a_p"][0])
+    path_n = k_n * abs(model.p["a_n"][0])
+    share_p = path_p / (path_p + path_n)
 
     offsets = np.empty(samples)
     gains = np.empty(samples)
     codes = np.empty(samples, dtype=int)
     for sample in range(samples):
-        raw = systematic + generator.normal(0, SIGMA_OFFSET_RAW)
-        comparator = generator.normal(0, SIGMA_COMPARATOR) / gain
-        settling = generator.uniform(-SETTLING_MAX, SETTLING_MAX)
-        units = {weight: weight + generator.normal(0, SIGMA_DAC_UNIT * np.sqrt(weight)) for weight in WEIGHTS}
-        half_unit = 1 + generator.normal(0, SIGMA_DAC_UNIT)
+        raw = systematic + generator.normal(0, spreads["offset_raw"])
+
+        # A trip point t at out means cmp_out is high once the residual
+        # exceeds t / gain, so it enters the decision with a minus sign.
+        trip = generator.normal(spreads["comparator_mean"], spreads["comparator"])
+        comparator = -trip / gain_dc
+        settling = generator.uniform(-bounded["settling"], bounded["settling"])
+
+        # The same unit devices are steered to Z+ or Z-, so one draw serves both sides.
+        scale = 1 + generator.normal(0, spreads["dac_scale"])
+        factors = {weight: scale * (1 + generator.normal(0, spreads[f"dac_w{weight}"])) for weight in WEIGHTS}
+        half_factor = scale * (1 + generator.normal(0, spreads["dac_half"]))
 
         def residual(magnitude, negative, half):
-            lsb, half_step = steps[negative]
-            shift = sum(units[weight] for weight in WEIGHTS if magnitude & weight) * lsb
-            shift += half * half_unit * half_step
-            return raw - shift if negative else raw + shift
+            shift = sum(steps[negative][weight] * factors[weight] for weight in WEIGHTS if magnitude & weight)
+            return raw + shift + half * halves[negative] * half_factor
 
         magnitude, negative = successive_approximation(
             residual, lambda value: value + comparator + settling > 0)
-        offsets[sample] = residual(magnitude, negative, 1) + generator.uniform(-INJECTION_MAX, INJECTION_MAX)
+        injection = generator.uniform(-bounded["injection"], bounded["injection"])
+        offsets[sample] = residual(magnitude, negative, 1) + injection
         codes[sample] = -magnitude if negative else magnitude
-        ratio = (1 + generator.normal(0, SIGMA_RATIO_RL_RX)) * (1 + generator.normal(0, SIGMA_COPY))
-        gains[sample] = gain * ratio * (1 + generator.normal(0, SIGMA_SUBTRACTOR))
+
+        ratio = 1 + generator.normal(0, spreads["ratio_rl_rx"])
+        side_p = (1 + generator.normal(0, spreads["copy_p"])) * (1 + generator.normal(0, spreads["subtractor_p"]))
+        side_n = (1 + generator.normal(0, spreads["copy_n"])) * (1 + generator.normal(0, spreads["subtractor_n"]))
+        gains[sample] = gain * ratio * (share_p * side_p + (1 - share_p) * side_n)
 
     return {
         "samples":      samples,
@@ -260,6 +333,9 @@ def calibration_yield(model, samples=10000, seed=1):
         "offset_sigma": float(np.std(offsets)),
         "gain_sigma":   float(np.std(gains / gain)),
         "code_range":   (int(codes.min()), int(codes.max())),
+        "offsets":      offsets,
+        "gains":        gains,
+        "codes":        codes,
     }
 
 

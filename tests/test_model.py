@@ -145,9 +145,11 @@ def ideal_parameters(pole=None):
     for weight in (1, 2, 4, 8, 16):
         p[f"dac_w{weight}_p"] = weight * UNIT
         p[f"dac_w{weight}_n"] = 0.0
-    p.update(dac_half_p=UNIT / 2, dac_half_n=0.0, dac_minus_w1_p=0.0, dac_minus_w1_n=UNIT,
+        p[f"dac_minus_w{weight}_p"] = 0.0
+        p[f"dac_minus_w{weight}_n"] = weight * UNIT
+    p.update(dac_half_p=UNIT / 2, dac_half_n=0.0,
              dac_minus_half_p=0.0, dac_minus_half_n=UNIT / 2, dac_full_p=31.5 * UNIT, dac_full_n=0.0,
-             dac_minus_full_p=0.0, dac_minus_full_n=31.5 * UNIT, dac_w1_n=0.0)
+             dac_minus_full_p=0.0, dac_minus_full_n=31.5 * UNIT)
     return p
 
 
