@@ -71,7 +71,7 @@ def main():
         figures["mean_offset_raw_mv"] = spreads["offset_raw_mean"] * 1e3
         figures["sigma_comparator_mv"] = spreads["comparator"] * 1e3
         figures["mean_comparator_mv"] = spreads["comparator_mean"] * 1e3
-        for name in ("w1", "w2", "w4", "w8", "w16", "half"):
+        for name in ("scale", "w1", "w2", "w4", "w8", "w16", "half"):
             figures[f"sigma_dac_{name}_pct"] = spreads[f"dac_{name}"] * 100
         figures["cpu_s"] = sum(cpu.values())
         for name, value in figures.items():
