@@ -205,15 +205,16 @@ With cmp_en low the comparator draws only leakage and its latch holds
 cmp_out low.
 
 5  Model records
-----------------
+---------------
 
 The Python model takes its parameters from block benches at each corner and
 agrees with the transistors on gain within 0.028% (model_gain row of the run
-in section 3). `make yield` on commit d4e19b3, with the core extracted and the same
-circuits, gave the records below, from
-20,000 model samples per corner with the sigma budgets of the design and the
-full search with the half unit. The ripple case is 50 mV at 1 MHz on vdd with
-20 mV at 10 kHz on the input.
+in section 3). Its calibration yield rests on mismatch spreads that the model
+bench measures at the same corner, on 30 copies of each block (README,
+section 7). `make yield` on commit 2b27ee9, with the core extracted and the
+other leaves as schematics, gave the records below from 20,000 model samples
+per corner with the full search and the half unit. The ripple case is 50 mV at
+1 MHz on vdd with 20 mV at 10 kHz on the input.
 
 .. list-table::
    :header-rows: 1
@@ -223,34 +224,39 @@ full search with the half unit. The ripple case is 50 mV at 1 MHz on vdd with
      - Gain yield (±3%)
      - Worst offset
      - Gain sigma
+     - Codes
      - 1 MHz spur
      - Ripple, input-referred
    * - tt
      - 100.00%
      - 100.00%
-     - 0.671 mV
-     - 0.74%
+     - 0.622 mV
+     - 0.49%
+     - -12 to 11
      - -46.5 dBc
      - 95 uV
    * - ss_cold
      - 100.00%
      - 100.00%
-     - 0.757 mV
-     - 0.74%
+     - 0.632 mV
+     - 0.58%
+     - -11 to 11
      - -50.8 dBc
      - 57 uV
    * - ss_hot
      - 100.00%
      - 100.00%
-     - 0.772 mV
-     - 0.74%
+     - 0.706 mV
+     - 0.44%
+     - -10 to 10
      - -45.0 dBc
      - 113 uV
    * - ff_cold
      - 100.00%
      - 100.00%
-     - 0.617 mV
-     - 0.74%
+     - 0.539 mV
+     - 0.52%
+     - -14 to 13
      - -47.3 dBc
      - 87 uV
 

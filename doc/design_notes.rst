@@ -440,3 +440,149 @@ It put each terminal at a corner of its head, so it lumps head and strap
 together, and after the shared head terms are taken out it gives about
 0.50 ohm for the RX strap and 0.37 ohm per hop, near the counts above. The
 configurations stay capacitance-only.
+
+5  Model fed by measured mismatch
+---------------------------------
+
+Figures in this section come from the model bench and `make yield` on commit
+2b27ee9, whose block runs simulate the extracted fdccii, subtractor and
+gain_res and the schematics of the other leaves, unless a note names another
+source.
+
+5.1  Block benches that no designer could run
+   The block benches of the model were deck strings inside model/blocks.py,
+   so they could be neither read nor run as decks. They are now plain decks
+   in benches/blocks, each a bench of its own that prints its main figures,
+   and the model bench runs the same files behind the corner's header and
+   cell netlist. The follower and DAC decks keep a default Z level on a
+   .param line, which the model bench rewrites as text, because a second
+   .param line is not a safe override in ngspice.
+
+5.2  Yield from typed-in spreads
+   The calibration yield drew every random term from sigma constants of the
+   plan (raw offset 3 mV, copy and subtractor 0.5%, RL/RX 0.2%, comparator
+   1 mV at out, DAC unit 1%), so it could not show a mismatch problem of the
+   transistors. The model bench now measures each spread on 30 copies at its
+   own corner, and the yield draws from those. Charge injection and settling
+   stay bounded budget terms, since they are not mismatch.
+
+5.3  Thirty copies in one run
+   The first mismatch decks held 30 copies of a block in one ngspice run. The
+   30 conveyors had no operating point after 10 minutes of dynamic gmin
+   stepping, and the comparator deck reached 6 of its 11 transients in 600 s.
+   Timed with `rusage`, subcircuit and parameter expansion took 2.5 s for 3
+   conveyors, 10.7 s for 10 and 104 s for 30, so one run of many copies saves
+   nothing over several short runs. Sparse 1.3 also spent 13.3 s of matrix
+   load on 6 Newton iterations at 10 copies, where KLU took 0.17 s in all.
+   Each mismatch deck now holds 3 copies and runs ten times with its own
+   seed, with KLU. The conveyor copies start from .nodeset lines taken from
+   the nominal conveyor's operating point, which cut 3 copies from 18.7 s to
+   about 3 s. That deck keeps Sparse 1.3, because KLU cannot add the matrix
+   element of a nodeset and the run then aborts.
+
+5.4  Comparator bisection too slow
+   With the 1 ns print step as the largest time step, 11 transients of 3
+   comparators took 56 s. Letting the step reach 10 ns outside the fine
+   windows at the strobes gave the same three trip points at tt (-0.049,
+   0.146 and -0.244 mV at out) in 16 s. The search now spans ±12.8 mV at out
+   in 8 steps of the same 0.1 mV resolution, and a copy left without a trip
+   point fails the bench.
+
+5.5  DAC full scale spread as one
+   Every DAC weight measured a spread near 3.2% at tt, weight 16 as much as
+   weight 1, with a correlation of 0.93 between the two. The DAC's own bias
+   (the bias cell's ibp_dac sink and the DAC's diode) scales all units
+   together, a term the plan did not have. Taken as shares of the full
+   scale, the weights spread as 1.1%/√w, close to the plan's unit figure.
+   The model now draws one full-scale factor for each sample and an own
+   share error for each weight. A heavier DAC widens its LSB, so the
+   residual stays within half of its own LSB.
+
+5.6  Measured spreads
+   The table gives the sigma of 30 copies at each corner against the plan.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Spread
+        - Plan
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - X-to-Z copy, Z+ side (%)
+        - 0.5
+        - 0.296
+        - 0.374
+        - 0.277
+        - 0.299
+      * - X-to-Z copy, Z- side (%)
+        - 0.5
+        - 0.370
+        - 0.467
+        - 0.344
+        - 0.378
+      * - subtractor, Z+ to out (%)
+        - 0.5
+        - 0.631
+        - 0.763
+        - 0.565
+        - 0.675
+      * - subtractor, Z- to out (%)
+        - 0.5
+        - 0.454
+        - 0.524
+        - 0.392
+        - 0.512
+      * - RL/RX (%)
+        - 0.2
+        - 0.177
+        - 0.177
+        - 0.174
+        - 0.179
+      * - raw offset, input-referred (mV)
+        - 3
+        - 1.670
+        - 1.695
+        - 1.687
+        - 1.661
+      * - comparator trip point at out (mV)
+        - 1
+        - 0.727
+        - 0.691
+        - 0.740
+        - 0.740
+      * - DAC full scale (%)
+        - none
+        - 3.20
+        - 3.55
+        - 2.77
+        - 3.54
+      * - DAC weight 1, share (%)
+        - 1
+        - 1.107
+        - 1.241
+        - 0.973
+        - 1.217
+      * - DAC weight 16, share (%)
+        - 0.25
+        - 0.197
+        - 0.221
+        - 0.173
+        - 0.217
+      * - DAC half unit, share (%)
+        - 1
+        - 0.655
+        - 0.736
+        - 0.574
+        - 0.723
+
+   The Z+ path of the subtractor spreads more than the plan's 0.5% at every
+   corner, because it passes the turnaround as well as a Wilson. The gain
+   sigma of the model is still 0.44 to 0.58%, and every sample is within 3%.
+   The raw offset is about half of the plan's 3 mV. One whole-circuit run
+   at tt with 4 mismatch samples (commit bfffa4d, extracted core) printed
+   offset_before of 1.11, -2.25, 0.21 and 3.90 mV at vcm 0.7 V, a sigma of
+   2.54 mV whose 95% interval from 4 samples is 1.4 to 9.5 mV. The model's
+   1.67 mV lies inside it, and the two draw different samples, so the run
+   neither confirms nor refutes the model's figure.

@@ -178,12 +178,75 @@ each drawn cell's configuration and on the whole amplifier, in that order:
 
 .ci/run installs the packages that CI needs and calls `make test`. Three
 longer records are make targets outside CI. `make yield` gives the model's
-calibration yield over 20,000 mismatch samples and the output spectrum under
-1 MHz supply ripple, `make crossings` runs the benches at the crossings of the
-ranges, and `make figures` redraws the PNG files in doc/figures, which needs
-matplotlib and the Python that carries the klayout module ($PYTHON_EXE).
+calibration yield over 20,000 samples per corner and the output spectrum under
+1 MHz supply ripple (section 7), `make crossings` runs the benches at the
+crossings of the ranges, and `make figures` redraws the PNG files in
+doc/figures, which needs matplotlib and the Python that carries the klayout
+module ($PYTHON_EXE).
 
-## 7 Open items
+## 7 Model
+
+The Python model in model/ states gain, offset and trim steps, CMRR, PSRR,
+bandwidth and noise density as equations whose parameters come from block
+benches at the corner. Its bench (`model`, run by `python3 -m model.bench`)
+compares its gain at 100 kHz with the whole amplifier as transistors, which
+the locked row model_gain holds within 1%.
+
+The block benches are plain decks in benches/blocks. Each is also a bench of
+its own, with no row, so a designer can run it and read its figures:
+
+    signoff sim signoff/tinyshunt.toml follower --corner tt --samples 0
+
+| Bench | Deck | Figures printed |
+|---|---|---|
+| passives | benches/blocks/passives.sp | RX, RL, series switch resistance |
+| subtractor | benches/blocks/subtractor.sp | Z levels, quiet out current, gain from Z+ and Z- |
+| subtractor_noise | benches/blocks/subtractor_noise.sp | input current noise at 100 kHz |
+| follower | benches/blocks/follower.sp | quiet Z currents, X follower gain, copy ratios, noise at 100 kHz |
+| dac | benches/blocks/dac.sp | zero-code leakage, weights 1 and 16, half unit |
+| whole_ac | benches/blocks/whole_ac.sp | gain at 100 kHz, the figure that model_gain compares |
+
+The model bench runs the same files behind the corner's $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. The follower and DAC decks hold Z at a default level, and
+the model bench writes the level that the subtractor sets over their
+`.param vz_p` and `.param vz_n` lines, failing when a line is missing.
+
+The mismatch decks in benches/blocks hold three copies of a block fixture,
+each copy with its own bias cell, and are typed out by
+benches/blocks/make_mismatch.py. The model bench runs each deck ten times
+with mismatch on and a fixed seed per run (base 100 to 500 plus the run), so
+every spread comes from 30 copies. The spreads are listed below.
+
+| Spread | Deck | Measured as |
+|---|---|---|
+| X-to-Z copy, each side | follower_mismatch.sp | Z current over the X current into the copy's own RX, 100 Hz |
+| subtractor, Z+ and Z- to out | subtractor_mismatch.sp | out current per Z current, 100 Hz |
+| RL/RX | passives_mismatch.sp | ratio of the two resistances of one gain_res |
+| raw offset | follower, subtractor and DAC copies | the model's offset equation fed with each copy's quiet Z currents, quiet out current and zero-code leakage |
+| comparator | comparator_mismatch.sp | trip point at out, three comparators bisected together in 8 transients |
+| DAC | dac_mismatch.sp | full-scale current, and each weight and the half unit as a share of it |
+
+The calibration yield draws 20,000 samples from these spreads and from the
+corner's measured DAC steps, and runs the search of cal_sar on each. Charge
+injection (±0.1 mV) and settling (±0.05 mV) are not mismatch and stay
+bounded budget terms. `make yield` runs the model bench at tt, ss_cold, ss_hot
+and ff_cold and writes build/model/records.md, with the yield, worst residual,
+code range and a table of spreads against the plan, and
+build/model/calibration_CORNER.csv with the code, residual offset and gain of
+every sample. The model bench takes 180 to 230 CPU seconds per corner, 92 to
+111 of them in the comparator runs (commit 2b27ee9).
+
+The table gives the records of that run, from the model fed by the extracted
+core and the schematics of the other leaves (commit 2b27ee9).
+
+| Corner | Offset yield | Gain yield | Worst offset | Codes | model_gain |
+|---|---|---|---|---|---|
+| tt | 100.00% | 100.00% | 0.622 mV | -12 to 11 | 0.015% |
+| ss_cold | 100.00% | 100.00% | 0.632 mV | -11 to 11 | 0.028% |
+| ss_hot | 100.00% | 100.00% | 0.706 mV | -10 to 10 | 0.023% |
+| ff_cold | 100.00% | 100.00% | 0.539 mV | -14 to 13 | 0.015% |
+
+## 8 Open items
 
 Every part of the specification that is not built yet stands in
 signoff/pending with its reason: the reset order on an aborted calibration,
