@@ -493,7 +493,8 @@ source.
    weight 1, with a correlation of 0.93 between the two. The DAC's own bias
    (the bias cell's ibp_dac sink and the DAC's diode) scales all units
    together, a term the plan did not have. Taken as shares of the full
-   scale, the weights spread as 1.1%/√w, close to the plan's unit figure.
+   scale, the weights spread by 1.1% (weight 1) down to 0.20% (weight 16),
+   close to the plan's 1%/√w.
    The model now draws one full-scale factor for each sample and an own
    share error for each weight. A heavier DAC widens its LSB, so the
    residual stays within half of its own LSB.
@@ -577,8 +578,8 @@ source.
         - 0.574
         - 0.723
 
-   The Z+ path of the subtractor spreads more than the plan's 0.5% at every
-   corner, because it passes the turnaround as well as a Wilson. The gain
+   The Z+ path of the subtractor, which also passes the turnaround, spreads
+   more than the plan's 0.5% at every corner. The gain
    sigma of the model is still 0.44 to 0.58%, and every sample is within 3%.
    The raw offset is about half of the plan's 3 mV. One whole-circuit run
    at tt with 4 mismatch samples (commit bfffa4d, extracted core) printed
