@@ -255,12 +255,13 @@ counts no overlap of conn and zero.
 ----------------
 
 The Python model takes its parameters from block benches at each corner and
-agrees with the transistors on gain within 0.028% (model_gain in the run of
-section 5). `make yield` on commit ff8460e gave the records below, from
-20,000 model samples per corner with the full search and the half unit. The
-mismatch spreads of these samples are still the budget spreads of the plan,
-not spreads simulated by the model bench, which signoff/pending states. The
-ripple case is 50 mV at 1 MHz on vdd with 20 mV at 10 kHz on the input.
+agrees with the transistors on gain within 0.028% (model_gain row of the run
+of section 5). Its calibration yield rests on mismatch spreads that the model
+bench measures at the same corner, on 30 copies of each block (README,
+section 7). `make yield` on commit 2b27ee9, with the core extracted and the
+other leaves as schematics, gave the records below from 20,000 model samples
+per corner with the full search and the half unit. The ripple case is 50 mV at
+1 MHz on vdd with 20 mV at 10 kHz on the input.
 
 .. list-table::
    :header-rows: 1
@@ -269,35 +270,40 @@ ripple case is 50 mV at 1 MHz on vdd with 20 mV at 10 kHz on the input.
      - Offset yield (±1.5 mV)
      - Gain yield (±3%)
      - Worst offset
+     - Gain sigma
      - Codes
      - 1 MHz spur
      - Ripple, input-referred
    * - tt
      - 100.00%
      - 100.00%
-     - 0.774 mV
-     - -14 to 15
+     - 0.622 mV
+     - 0.49%
+     - -12 to 11
      - -46.5 dBc
      - 95 uV
    * - ss_cold
      - 100.00%
      - 100.00%
-     - 0.890 mV
-     - -12 to 13
+     - 0.632 mV
+     - 0.58%
+     - -11 to 11
      - -50.8 dBc
      - 57 uV
    * - ss_hot
      - 100.00%
      - 100.00%
-     - 0.864 mV
-     - -12 to 13
+     - 0.706 mV
+     - 0.44%
+     - -10 to 10
      - -45.0 dBc
      - 113 uV
    * - ff_cold
      - 100.00%
      - 100.00%
-     - 0.768 mV
-     - -16 to 18
+     - 0.539 mV
+     - 0.52%
+     - -14 to 13
      - -47.3 dBc
      - 87 uV
 

@@ -527,7 +527,7 @@ larger units keep their room below Z.
    offset at out over 10 samples at tt and ss_hot stayed within -1.22 and
    +0.54 mV.
 
-6  Calibration logic and model
+6  Calibration logic
 ------------------------------
 
 6.1  Switch overlap open to flop delays on an abort
@@ -544,18 +544,149 @@ larger units keep their room below Z.
    The planted fault conn_from_flop, which takes conn from the isolated flop
    alone again, is caught by logic_abort_overlap.
 
-6.2  Model decks and measured spreads not merged
-   A version of the model bench that runs plain block decks and measures its
-   own spreads was built beside this commit but came after its whole run, so
-   it is not merged and the model still draws the budget spreads, as
-   signoff/pending states. Two things it found carry over. Thirty copies of
-   a block in one ngspice run cost more than thirty runs, because subcircuit
-   expansion grew from 2.5 s for 3 conveyors to 104 s for 30, and 30
-   conveyors found no operating point, so its mismatch decks hold 3 copies and
-   run with 10 seeds. Its measured spreads put the subtractor's Z+ path at a
-   sigma of 0.57 to 0.76% over the corners, above the 0.5% of the gain
-   budget, and moved every DAC weight together by a sigma of 2.8 to 3.6%
-   through the DAC's bias, which the budget did not hold. Its yield stayed
-   100% at every corner over 20,000 samples, with the worst residual
-   0.71 mV. These figures come from that version's model runs at each
-   corner, fed by the extracted core, and were not repeated here.
+7  Model fed by measured mismatch
+---------------------------------
+
+Figures in this section come from the model bench and `make yield` on commit
+2b27ee9, whose block runs simulate the extracted fdccii, subtractor and
+gain_res and the schematics of the other leaves, unless a note names another
+source.
+
+7.1  Block benches that no designer could run
+   The block benches of the model were deck strings inside model/blocks.py,
+   so they could be neither read nor run as decks. They are now plain decks
+   in benches/blocks, each a bench of its own that prints its main figures,
+   and the model bench runs the same files behind the corner's header and
+   cell netlist. The follower and DAC decks keep a default Z level on a
+   .param line, which the model bench rewrites as text, because a second
+   .param line is not a safe override in ngspice.
+
+7.2  Yield from typed-in spreads
+   The calibration yield drew every random term from sigma constants of the
+   plan (raw offset 3 mV, copy and subtractor 0.5%, RL/RX 0.2%, comparator
+   1 mV at out, DAC unit 1%), so it could not show a mismatch problem of the
+   transistors. The model bench now measures each spread on 30 copies at its
+   own corner, and the yield draws from those. Charge injection and settling
+   stay bounded budget terms, since they are not mismatch.
+
+7.3  Thirty copies in one run
+   The first mismatch decks held 30 copies of a block in one ngspice run. The
+   30 conveyors had no operating point after 10 minutes of dynamic gmin
+   stepping, and the comparator deck reached 6 of its 11 transients in 600 s.
+   Timed with `rusage`, subcircuit and parameter expansion took 2.5 s for 3
+   conveyors, 10.7 s for 10 and 104 s for 30, so one run of many copies saves
+   nothing over several short runs. Sparse 1.3 also spent 13.3 s of matrix
+   load on 6 Newton iterations at 10 copies, where KLU took 0.17 s in all.
+   Each mismatch deck now holds 3 copies and runs ten times with its own
+   seed, with KLU. The conveyor copies start from .nodeset lines taken from
+   the nominal conveyor's operating point, which cut 3 copies from 18.7 s to
+   about 3 s. That deck keeps Sparse 1.3, because KLU cannot add the matrix
+   element of a nodeset and the run then aborts.
+
+7.4  Comparator bisection too slow
+   With the 1 ns print step as the largest time step, 11 transients of 3
+   comparators took 56 s. Letting the step reach 10 ns outside the fine
+   windows at the strobes gave the same three trip points at tt (-0.049,
+   0.146 and -0.244 mV at out) in 16 s. The search now spans ±12.8 mV at out
+   in 8 steps of the same 0.1 mV resolution, and a copy left without a trip
+   point fails the bench.
+
+7.5  DAC full scale spread as one
+   Every DAC weight measured a spread near 3.2% at tt, weight 16 as much as
+   weight 1, with a correlation of 0.93 between the two. The DAC's own bias
+   (the bias cell's ibp_dac sink and the DAC's diode) scales all units
+   together, a term the plan did not have. Taken as shares of the full
+   scale, the weights spread by 1.1% (weight 1) down to 0.20% (weight 16),
+   close to the plan's 1%/√w.
+   The model now draws one full-scale factor for each sample and an own
+   share error for each weight. A heavier DAC widens its LSB, so the
+   residual stays within half of its own LSB.
+
+7.6  Measured spreads
+   The table gives the sigma of 30 copies at each corner against the plan.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Spread
+        - Plan
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - X-to-Z copy, Z+ side (%)
+        - 0.5
+        - 0.296
+        - 0.374
+        - 0.277
+        - 0.299
+      * - X-to-Z copy, Z- side (%)
+        - 0.5
+        - 0.370
+        - 0.467
+        - 0.344
+        - 0.378
+      * - subtractor, Z+ to out (%)
+        - 0.5
+        - 0.631
+        - 0.763
+        - 0.565
+        - 0.675
+      * - subtractor, Z- to out (%)
+        - 0.5
+        - 0.454
+        - 0.524
+        - 0.392
+        - 0.512
+      * - RL/RX (%)
+        - 0.2
+        - 0.177
+        - 0.177
+        - 0.174
+        - 0.179
+      * - raw offset, input-referred (mV)
+        - 3
+        - 1.670
+        - 1.695
+        - 1.687
+        - 1.661
+      * - comparator trip point at out (mV)
+        - 1
+        - 0.727
+        - 0.691
+        - 0.740
+        - 0.740
+      * - DAC full scale (%)
+        - none
+        - 3.20
+        - 3.55
+        - 2.77
+        - 3.54
+      * - DAC weight 1, share (%)
+        - 1
+        - 1.107
+        - 1.241
+        - 0.973
+        - 1.217
+      * - DAC weight 16, share (%)
+        - 0.25
+        - 0.197
+        - 0.221
+        - 0.173
+        - 0.217
+      * - DAC half unit, share (%)
+        - 1
+        - 0.655
+        - 0.736
+        - 0.574
+        - 0.723
+
+   The Z+ path of the subtractor, which also passes the turnaround, spreads
+   more than the plan's 0.5% at every corner. The gain
+   sigma of the model is still 0.44 to 0.58%, and every sample is within 3%.
+   The raw offset is about half of the plan's 3 mV. One whole-circuit run
+   at tt with 4 mismatch samples (commit bfffa4d, extracted core) printed
+   offset_before of 1.11, -2.25, 0.21 and 3.90 mV at vcm 0.7 V, a sigma of
+   2.54 mV whose 95% interval from 4 samples is 1.4 to 9.5 mV. The model's
+   1.67 mV lies inside it, and the two draw different samples, so the run
+   neither confirms nor refutes the model's figure.

@@ -159,14 +159,14 @@ def offset_yield(model, target, run):
     figure, axis = plt.subplots(figsize=SIZE)
     bins = np.linspace(-1.5, 1.5, 61)
     for corner in CORNERS:
-        path = os.path.join(model, f"samples_{corner}.csv")
+        path = os.path.join(model, f"calibration_{corner}.csv")
         if not os.path.isfile(path):
             raise PlotError(f"no {path}")
         with open(path) as handle:
             rows = list(csv.DictReader(handle))
-        if not rows or "offset_mv" not in rows[0]:
-            raise PlotError(f"{path} has no offset_mv column")
-        offsets = np.array([float(row["offset_mv"]) for row in rows])
+        if not rows or "offset_after_mv" not in rows[0]:
+            raise PlotError(f"{path} has no offset_after_mv column")
+        offsets = np.array([float(row["offset_after_mv"]) for row in rows])
         axis.hist(offsets, bins=bins, histtype="step", color=COLOURS[corner],
                   label=f"{corner}, {offsets.size} samples")
     axis.axvline(-1.5, color="tab:gray", linestyle="--")
@@ -174,7 +174,7 @@ def offset_yield(model, target, run):
     axis.set_xlabel("input-referred offset after calibration (mV)")
     axis.set_ylabel("samples")
     axis.legend(fontsize=8)
-    axis.set_title(f"Offset after calibration, model with budget spreads, {run}", fontsize=10)
+    axis.set_title(f"Offset after calibration, model with measured spreads, {run}", fontsize=10)
     save(figure, target, "offset_yield.png")
 
 
