@@ -7,12 +7,14 @@
 .param vcm = 0.9
 .param vz  = 1.05
 
-* supply through a bond wire, bias from the bias cell
+* supply through a bond wire, vref through 10 ohm, bias from the bias cell
 vsupply supply 0 {vdd}
 lbond   supply vdd_wire 2n
 rbond   vdd_wire vdd 0.1
+vrefsrc ref_src 0 {vref}
+rref    ref_src vref 10
 ibias   0 ibias {ibias}
-xbias   vdd 0 ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
+xbias   vdd 0 ibias vref ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force bias
 
 * Y inputs from 100 ohm. The divider splits vdiff evenly about vcm, and the
 * Y gates draw no current from it.

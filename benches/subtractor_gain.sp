@@ -3,12 +3,14 @@
 * The bias cell stays a schematic, so its netlist is read here.
 .include build/netlist/bias.spice
 
-* supply through a bond wire, bias from the bias cell
+* supply through a bond wire, vref through 10 ohm, bias from the bias cell
 vsupply supply 0 {vdd}
 lbond   supply vdd_wire 2n
 rbond   vdd_wire vdd 0.1
+vrefsrc ref_src 0 {vref}
+rref    ref_src vref 10
 ibias   0 ibias {ibias}
-xbias   vdd 0 ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
+xbias   vdd 0 ibias vref ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force bias
 
 * Z inputs as the conveyor drives them, a current with 5 MOhm beside it
 izp     0 zp dc 0

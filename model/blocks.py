@@ -13,12 +13,14 @@ SWEEP = "ac dec 20 100 1g"
 NOISE = "noise {output} {source} dec 20 1k 1meg"
 
 SUPPLY = """
-* supply through a bond wire, bias from the bias cell
+* supply through a bond wire, vref through 10 ohm, bias from the bias cell
 vsupply supply 0 dc {vdd} ac 0
 lbond   supply vdd_wire 2n
 rbond   vdd_wire vdd 0.1
+vrefsrc ref_src 0 {vref}
+rref    ref_src vref 10
 ibias   0 ibias {ibias}
-xbias   vdd 0 ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
+xbias   vdd 0 ibias vref ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force bias
 """
 
 # ----------------------------------------------------------------------------
@@ -29,10 +31,8 @@ PASSIVES = SUPPLY + f"""
 vxp     xp 0 dc {VCM} ac 0
 vxn     xn 0 dc {VCM}
 
-* RL, vref feed, idle comparator and 2 pF, driven at out
+* RL, idle comparator and 2 pF, driven at out
 vo      out 0 dc {{vref}} ac 0
-vrefsrc ref_src 0 {{vref}}
-rref    ref_src vref 10
 xres    xp xn out vref 0 gain_res
 cload   out 0 2p
 xcmp    vdd 0 out vref 0 0 cmp_out ibn_cmp comparator
@@ -96,8 +96,6 @@ SUBTRACTOR_NOISE = SUPPLY + f"""
 izp     0 zp dc 0 ac 1
 izn     0 zn dc 0
 xsub    vdd 0 zp zn zp zn out ibn_sub ibp_sub subtractor
-vrefsrc ref_src 0 {{vref}}
-rref    ref_src vref 10
 vx      x 0 dc {VCM}
 xres    x x out vref 0 gain_res
 cload   out 0 2p

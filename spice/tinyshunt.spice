@@ -14,7 +14,8 @@
 + zp zn zsp zsn
 
 * bias
-xbias   vdd vss ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
+xbias   vdd vss ibias vref ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force
++ bias
 
 * input switches
 xswitch vdd vss inp inn yp yn conn zero input_switch
