@@ -91,7 +91,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 1200 0 0 {name=RD3 L=200 model=res_hig
 C {devices/lab_pin.sym} 400 1170 0 1 {name=l59 lab=dref}
 C {devices/lab_pin.sym} 400 1230 0 1 {name=l60 lab=vss}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l61 lab=vss}
-T {RT, five 1p41 units, 161 kOhm at tt} 800 1080 0 0 0.2 0.2 {}
+T {RT, five 1p41 units, 160 kOhm at tt} 800 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 800 1200 0 0 {name=RT1 L=137.53 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1170 0 1 {name=l62 lab=dac_force}
 C {devices/lab_pin.sym} 800 1230 0 1 {name=l63 lab=rt1}
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 320 1870 0 1 {name=l89 lab=na}
 C {devices/lab_pin.sym} 280 1900 0 0 {name=l90 lab=na}
 C {devices/lab_pin.sym} 320 1930 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 320 1900 0 1 {name=l92 lab=vss}
-T {long load for 0.4 mV sigma} 340 1840 0 0 0.2 0.2 {}
+T {long load for 0.6 mV sigma} 340 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1900 0 0 {name=MN8 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1870 0 1 {name=l93 lab=fg}
 C {devices/lab_pin.sym} 580 1900 0 0 {name=l94 lab=na}
