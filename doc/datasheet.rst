@@ -64,7 +64,7 @@ inputs through kit buffers on the same supply.
    * - vref
      - input
      - 0.9 V, 10 ohm or less
-     - RL return and comparator reference
+     - RL return, comparator and trim DAC reference
    * - ibias
      - input
      - 10 uA into the pin
@@ -146,7 +146,7 @@ those transistors.
 .. include:: characteristics.rst
 
 The curves below come from `make plots` on commit 51eff23, with the core
-extracted. The trim DAC and the DAC's bias sink changed after that commit,
+extracted. The trim DAC and its reference current changed after that commit,
 which moves the calibration plot's trim steps but none of the other curves.
 Gain and phase at vcm 0.9 V at every corner are shown first.
 
@@ -212,12 +212,14 @@ the whole-circuit bench at tt, from `make plots` on commit 51eff23.
 With cmp_en low the comparator draws only leakage and its latch holds
 cmp_out low.
 
-One LSB is a unit of 0.8 uA at a Z node, and the trim range is ±31.5 LSB
-with the half unit. The unit current comes from the bias mirrors, so the
-input-referred step moves with RX. The table below gives the trim bench's
-figures on commit 2873a1f (extracted, worst of both signs and of four
-mismatch samples), which came after the run of section 3. The rows hold the
-span at 19 mV or more and the LSB between 0.6 and 1.0 mV.
+One LSB is a unit of 0.62 uA at a Z node at tt, and the trim range is
+±31.5 LSB with the half unit. The DAC diode sinks the bias cell's reference
+current, vref/3 forced on RT by a small OTA and follower. RT is res_high_po
+as RX is, so the input-referred step follows the ratio of RX to RT and
+stays within 1% of 0.625 mV over the corners. The table below gives the trim
+bench's figures on commit 2025738 (extracted, both signs and four mismatch
+samples), which came after the run of section 3. The rows hold the span at
+19 mV or more and the LSB between 0.6 and 1.0 mV.
 
 .. list-table::
    :header-rows: 1
@@ -226,17 +228,17 @@ span at 19 mV or more and the LSB between 0.6 and 1.0 mV.
      - LSB (mV)
      - Span (mV)
    * - tt
-     - 0.770 to 0.818
-     - 24.24 or more
+     - 0.618 to 0.631
+     - 19.47 or more
    * - ss_cold
-     - 0.859 to 0.920
-     - 27.04 or more
+     - 0.620 to 0.633
+     - 19.53 or more
    * - ss_hot
-     - 0.882 to 0.931
-     - 27.78 or more
+     - 0.619 to 0.631
+     - 19.49 or more
    * - ff_cold
-     - 0.665 to 0.711
-     - 20.93 or more
+     - 0.618 to 0.632
+     - 19.45 or more
 
 An offset past the span ends the search at full scale toward the null. With
 30 mV of either sign planted after the input short at tt, the code was
