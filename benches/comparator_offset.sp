@@ -10,7 +10,8 @@ ibias   0 ibias {ibias}
 xbias   vdd 0 ibias inm ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force bias
 
 * inp sees RL and the 2 pF load as at the amplifier output, and inm sees vref
-* through 10 ohm, loaded by the bias cell's divider as vref is. vdiff is the difference under search.
+* through 10 ohm, loaded by the bias cell's divider as vref is. vdiff is the
+* difference under search.
 vrefsrc ref_src 0 {vref}
 rref    ref_src inm 10
 vdiff   test_src ref_src dc 0

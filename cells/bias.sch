@@ -77,6 +77,9 @@ C {devices/lab_pin.sym} 920 830 0 1 {name=l39 lab=ibn_cmp}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l40 lab=vdd}
 T {5 uA into the comparator NMOS diode} 940 740 0 0 0.2 0.2 {}
 T {DAC reference, vref/3 forced on RT} 0 1020 0 0 0.3 0.3 {}
+T {vref/3 rather than vref/2, because ibp_dac sits only 0.43 V above vss at ss_cold
+and the follower needs its Vds. dac_force and dac_sense are ports only so that the
+dacref bench can break the loop. Every instance must join them.} 0 960 0 0 0.2 0.2 {}
 T {Divider, three matched units from vref} 0 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=RD1 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l53 lab=vref}

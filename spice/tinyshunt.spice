@@ -5,6 +5,8 @@
 * out the follower sense inputs sp and sn and the Wilson sense inputs zsp and
 * zsn, so that the loop benches can break those loops there. tinyshunt ties
 * sp and sn to xp and xn at the RX terminals, and zsp and zsn to zp and zn.
+* The bias cell's trim reference loop is closed inside the core, where one net
+* joins dac_force and dac_sense.
 
 * ----------------------------------------------------------------------------
 * core, sense inputs open
