@@ -216,10 +216,10 @@ One LSB is a unit of 0.62 uA at a Z node at tt, and the trim range is
 ±31.5 LSB with the half unit. The DAC diode sinks the bias cell's reference
 current, vref/3 forced on RT by a small OTA and follower. RT is res_high_po
 as RX is, so the input-referred step follows the ratio of RX to RT and
-stays within 1% of 0.625 mV over the corners. The table below gives the trim
-bench's figures on commit 2025738 (extracted, both signs and four mismatch
-samples), which came after the run of section 3. The rows hold the span at
-19 mV or more and the LSB between 0.6 and 1.0 mV.
+changes little between corners. The table below gives the trim bench's
+figures on commit 2025738 (extracted, both signs and four mismatch samples),
+which came after the run of section 3. The rows hold the span at 19 mV or
+more and the LSB between 0.6 and 1.0 mV.
 
 .. list-table::
    :header-rows: 1
