@@ -244,15 +244,20 @@ the core was drawn. The table lists the cases and what covers each.
      - The calibration yield is computed from budget spreads, so it cannot
        show a mismatch problem that the transistors have.
      - yield unfounded
-     - Not built. The spreads are still the budget constants of the model,
-       and signoff/pending lists it.
-     - signoff/pending (model_measured_spreads)
+     - The model bench measures each spread on 30 copies at its own corner
+       (three copies a deck, ten fixed seeds), and the yield draws from
+       them. The DAC's common full-scale spread, which the plan did not
+       hold, is drawn as one factor per sample (design notes, section 7).
+     - `make yield` records; tests/test_calibration.py, in which known
+       spreads give their known yields
    * - L6
      - The model's block benches are deck strings inside model/blocks.py,
        which cannot be run or read as decks.
      - review and reuse
-     - Not built, listed in signoff/pending.
-     - signoff/pending (model_block_decks)
+     - Plain decks in benches/blocks, each a bench of its own, which the
+       model bench runs behind the corner's header and netlist.
+     - the model bench (model_gain) in CI; tests/test_calibration.py on the
+       decks and the mismatch header
    * - L7
      - Raw files were read by a hand-written parser.
      - maintenance

@@ -5,6 +5,8 @@
 * out the follower sense inputs sp and sn and the Wilson sense inputs zsp and
 * zsn, so that the loop benches can break those loops there. tinyshunt ties
 * sp and sn to xp and xn at the RX terminals, and zsp and zsn to zp and zn.
+* The bias cell's trim reference loop is closed inside the core, where one net
+* joins dac_force and dac_sense.
 
 * ----------------------------------------------------------------------------
 * core, sense inputs open
@@ -14,7 +16,8 @@
 + zp zn zsp zsn
 
 * bias
-xbias   vdd vss ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
+xbias   vdd vss ibias vref ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force
++ bias
 
 * input switches
 xswitch vdd vss inp inn yp yn conn zero input_switch

@@ -23,7 +23,7 @@ vsupply supply 0 dc {vdd}
 lbond   supply vdd_wire 2n
 rbond   vdd_wire vdd 0.1
 ibias   0 ibias {ibias}
-xbias   vdd 0 ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
+xbias   vdd 0 ibias inm ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force bias
 rref     ref_src inm 10
 rout     test_src inp 10k
 cload    inp 0 2p

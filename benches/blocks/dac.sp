@@ -14,7 +14,9 @@ vsupply supply 0 dc {vdd} ac 0
 lbond   supply vdd_wire 2n
 rbond   vdd_wire vdd 0.1
 ibias   0 ibias {ibias}
-xbias   vdd 0 ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
+vrefsrc ref_src 0 {vref}
+rref    ref_src vref 10
+xbias   vdd 0 ibias vref ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force bias
 
 vzp     zp 0 dc {vz_p} ac 0
 vzn     zn 0 dc {vz_n} ac 0

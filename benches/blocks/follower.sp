@@ -11,7 +11,9 @@ vsupply supply 0 dc {vdd} ac 0
 lbond   supply vdd_wire 2n
 rbond   vdd_wire vdd 0.1
 ibias   0 ibias {ibias}
-xbias   vdd 0 ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
+vrefsrc ref_src 0 {vref}
+rref    ref_src vref 10
+xbias   vdd 0 ibias vref ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force bias
 
 * differential drive about 0.9 V
 vcm     cm 0 dc 0.9 ac 0

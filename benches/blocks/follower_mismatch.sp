@@ -18,7 +18,9 @@ vsupply supply 0 dc {vdd}
 lbond   supply vdd_wire 2n
 rbond   vdd_wire vdd 0.1
 ibias   0 ibias {ibias}
-xbias   vdd 0 ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
+vrefsrc ref_src 0 {vref}
+rref    ref_src vref 10
+xbias   vdd 0 ibias vref ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force bias
 eplus   yp cm diff 0 0.5
 eminus  yn cm diff 0 -0.5
 xconv   vdd 0 yp yn drive_p drive_n xp xn zp zn ibn_fd ibp_fd fdccii

@@ -23,8 +23,15 @@ RULE = "* " + "-" * 76
 SUPPLY = """vsupply supply 0 dc {vdd}
 lbond   supply vdd_wire 2n
 rbond   vdd_wire vdd 0.1
-ibias   0 ibias {ibias}
-xbias   vdd 0 ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias"""
+ibias   0 ibias {ibias}"""
+
+# the copy's own vref feed, which the bias cell divides for the DAC reference
+VREF = """vrefsrc ref_src 0 {vref}
+rref    ref_src vref 10"""
+
+
+def bias(vref="vref"):
+    return f"xbias   vdd 0 ibias {vref} ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force bias"
 
 Z_LEVELS = """* Z levels at tt; the model bench writes each corner's own levels over
 * these two lines
@@ -74,6 +81,8 @@ def subtractor():
 * one copy, Z driven by 1 A/V from the shared drive nodes
 .subckt subtractor_copy drive_p drive_n zp zn out
 {SUPPLY}
+{VREF}
+{bias()}
 gzp     0 zp drive_p 0 1
 gzn     0 zn drive_n 0 1
 xsub    vdd 0 zp zn zp zn out ibn_sub ibp_sub subtractor
@@ -114,6 +123,8 @@ def follower():
 * one copy, X outputs brought out for the ammeters
 .subckt follower_copy cm diff drive_p drive_n xp xn zp zn
 {SUPPLY}
+{VREF}
+{bias()}
 eplus   yp cm diff 0 0.5
 eminus  yn cm diff 0 -0.5
 xconv   vdd 0 yp yn drive_p drive_n xp xn zp zn ibn_fd ibp_fd fdccii
@@ -174,6 +185,8 @@ def dac():
 * one copy
 .subckt dac_copy {pins} zp zn
 {SUPPLY}
+{VREF}
+{bias()}
 xtrim   vdd 0 zp zn {pins} ibp_dac trim_dac
 .ends dac_copy
 
@@ -231,6 +244,7 @@ def comparator():
 * buffers, and a logic input loads cmp_out
 .subckt comparator_copy ref_src test_src enable_src strobe_src cmp_out
 {SUPPLY}
+{bias("inm")}
 rref     ref_src inm 10
 rout     test_src inp 10k
 cload    inp 0 2p

@@ -16,7 +16,9 @@ vsupply supply 0 dc {vdd}
 lbond   supply vdd_wire 2n
 rbond   vdd_wire vdd 0.1
 ibias   0 ibias {ibias}
-xbias   vdd 0 ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
+vrefsrc ref_src 0 {vref}
+rref    ref_src vref 10
+xbias   vdd 0 ibias vref ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force bias
 gzp     0 zp drive_p 0 1
 gzn     0 zn drive_n 0 1
 xsub    vdd 0 zp zn zp zn out ibn_sub ibp_sub subtractor

@@ -6,7 +6,7 @@ vsupply supply 0 dc {vdd} ac 0
 lbond   supply vdd_wire 2n
 rbond   vdd_wire vdd 0.1
 ibias   0 ibias {ibias}
-xbias   vdd 0 ibias ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp bias
+xbias   vdd 0 ibias vref ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp dac_force dac_force bias
 
 izp     0 zp dc 0 ac 1
 izn     0 zn dc 0
