@@ -260,7 +260,7 @@ The Python model takes its parameters from block benches at each corner and
 agrees with the transistors on gain within 0.028% (model_gain row of the run
 of section 5). Its calibration yield rests on mismatch spreads that the model
 bench measures at the same corner, on 30 copies of each block (README,
-section 7). `make yield` on commit 2b27ee9, with the core extracted and the
+section 7). `make yield` on commit 8a54dc0, with the core extracted and the
 other leaves as schematics, gave the records below from 20,000 model samples
 per corner with the full search and the half unit. The ripple case is 50 mV at
 1 MHz on vdd with 20 mV at 10 kHz on the input.
@@ -279,35 +279,35 @@ per corner with the full search and the half unit. The ripple case is 50 mV at
    * - tt
      - 100.00%
      - 100.00%
-     - 0.622 mV
-     - 0.49%
-     - -12 to 11
+     - 0.591 mV
+     - 0.47%
+     - -15 to 15
      - -46.5 dBc
      - 95 uV
    * - ss_cold
      - 100.00%
      - 100.00%
-     - 0.632 mV
-     - 0.58%
-     - -11 to 11
+     - 0.558 mV
+     - 0.55%
+     - -15 to 15
      - -50.8 dBc
      - 57 uV
    * - ss_hot
      - 100.00%
      - 100.00%
-     - 0.706 mV
-     - 0.44%
-     - -10 to 10
+     - 0.621 mV
+     - 0.43%
+     - -15 to 15
      - -45.0 dBc
      - 113 uV
    * - ff_cold
      - 100.00%
      - 100.00%
-     - 0.539 mV
-     - 0.52%
-     - -14 to 13
+     - 0.695 mV
+     - 0.50%
+     - -14 to 14
      - -47.3 dBc
-     - 87 uV
+     - 88 uV
 
 The histogram below shows the residual offset of those samples at each
 corner.
@@ -349,5 +349,6 @@ The pictures below show the three cells.
 9  Status
 ---------
 
-signoff/pending lists every open item: the noise goal and the later work of
-the specification (a second gain range and chopping of the input pairs).
+signoff/pending lists the one open item, the noise goal, which is a stretch
+row and gates nothing. The later work of the specification (a second gain
+range and chopping of the input pairs) is not part of this release.

@@ -527,6 +527,57 @@ larger units keep their room below Z.
    offset at out over 10 samples at tt and ss_hot stayed within -1.22 and
    +0.54 mV.
 
+5.5  LSB moved with RX
+   With units fixed by the bias mirrors, the LSB read 0.665 mV at ff_cold and
+   0.931 mV at ss_hot, far from the 0.6 mV of the specification, because the
+   input-referred step is the unit current times RX. The bias cell's fixed
+   sink MN6 is replaced by a V/R reference. Three matched res_high_po units
+   divide vref by three, a PMOS-input OTA forces that level on RT (five
+   res_high_po_1p41 units, 160 kOhm at tt) through an lvt NMOS follower, and
+   the follower's drain is ibp_dac. Each unit is then a third of vref/(3 RT),
+   0.62 uA at tt, and the LSB follows RX/RT. A scratch estimate of the
+   reference current times one RX unit, with RT held at 160 kOhm, set the
+   width of RT. Over ss_cold, ss_hot and ff_cold it moved by 3.3% for 0p35
+   units, 1.5% for 0p69, 0.7% for 1p41 and 0.4% for 5p73, because the kit's
+   poly width shift moves narrow units more than RX. 1p41 is a quarter of the
+   area of 2p85 for 0.4% more drift. The trim bench on commit 2025738, with
+   four mismatch samples at each corner, reads an LSB of 0.618 to 0.633 mV
+   and a span of 19.45 mV or more.
+
+5.6  Follower without headroom at vref/2
+   The first reference forced vref/2 on RT. The DAC diode's Vsg is about
+   1.28 V at ss_cold with vdd at 1.62 V, so ibp_dac sits only 0.43 V above
+   vss, the follower had no drain-source voltage left and the loop saturated
+   with RT at 0.431 V. At vref/3 the follower keeps 0.13 V against a Vdsat
+   of 0.06 V.
+
+5.7  Systematic offset of an lvt input pair
+   An lvt PMOS input pair left the OTA's output-side device close to triode,
+   with 0.16 V between the tail and the follower's gate, and gave about 6 mV
+   (2%) of systematic offset on RT. Standard-Vt inputs (32/2, 64 um2 for a
+   sigma near 0.7 mV) remove it, and the lvt follower keeps its gate below
+   the tail.
+
+5.8  Reference loop and its start
+   The reference loop is broken at the OTA's sense gate, which is a port of
+   the bias cell (dac_sense, joined to dac_force at every instance) because a
+   plain deck cannot break a loop inside a leaf. With 0.5 pF on the
+   follower's gate the phase margin is 63.6 to 72.7 deg over the corners and
+   the reference settles 0.34 to 0.63 us after a supply ramp (dacref bench,
+   commit d4f85fd). The first dacref deck read the ramp's supply after the AC
+   plot and so saw an empty vector, which held the supply at zero; it now
+   saves the supply and reads it from the operating point. The startup
+   bench's 10% window on the supply current would pass with the reference
+   off, because the DAC draws only about 7% of the current, so the reference
+   has its own start row.
+
+5.9  Decimal slip on the new reference
+   The planted decimal slip moved from MN6 to the RT units, drawn at L 13.753
+   where 137.53 um was meant. It does not give ten times the current. The
+   follower runs out of headroom, RT sits at 0.23 V and ibp_dac carries
+   13 uA, about seven times its value, and the power at tt reads 0.794 mW
+   (whole bench on a patched copy of commit 9a1ccee).
+
 6  Calibration logic
 ------------------------------
 
@@ -603,7 +654,9 @@ source.
    residual stays within half of its own LSB.
 
 7.6  Measured spreads
-   The table gives the sigma of 30 copies at each corner against the plan.
+   The table gives the sigma of 30 copies at each corner against the plan,
+   from `make yield` on commit 8a54dc0, after the DAC's V/R reference of
+   section 5.5.
 
    .. list-table::
       :header-rows: 1
@@ -616,28 +669,28 @@ source.
         - ff_cold
       * - X-to-Z copy, Z+ side (%)
         - 0.5
-        - 0.296
-        - 0.374
-        - 0.277
-        - 0.299
+        - 0.293
+        - 0.370
+        - 0.271
+        - 0.301
       * - X-to-Z copy, Z- side (%)
         - 0.5
-        - 0.370
-        - 0.467
-        - 0.344
-        - 0.378
+        - 0.232
+        - 0.291
+        - 0.214
+        - 0.240
       * - subtractor, Z+ to out (%)
         - 0.5
-        - 0.631
-        - 0.763
-        - 0.565
-        - 0.675
+        - 0.700
+        - 0.837
+        - 0.623
+        - 0.759
       * - subtractor, Z- to out (%)
         - 0.5
-        - 0.454
-        - 0.524
-        - 0.392
-        - 0.512
+        - 0.368
+        - 0.425
+        - 0.317
+        - 0.416
       * - RL/RX (%)
         - 0.2
         - 0.177
@@ -646,47 +699,53 @@ source.
         - 0.179
       * - raw offset, input-referred (mV)
         - 3
-        - 1.670
-        - 1.695
-        - 1.687
-        - 1.661
+        - 2.258
+        - 2.312
+        - 2.306
+        - 2.227
       * - comparator trip point at out (mV)
         - 1
-        - 0.727
-        - 0.691
-        - 0.740
-        - 0.740
+        - 0.674
+        - 0.622
+        - 0.694
+        - 0.695
       * - DAC full scale (%)
         - none
-        - 3.20
-        - 3.55
-        - 2.77
-        - 3.54
+        - 0.850
+        - 0.926
+        - 0.812
+        - 0.859
       * - DAC weight 1, share (%)
         - 1
-        - 1.107
-        - 1.241
-        - 0.973
-        - 1.217
+        - 1.008
+        - 1.146
+        - 0.943
+        - 1.033
       * - DAC weight 16, share (%)
         - 0.25
-        - 0.197
-        - 0.221
+        - 0.185
+        - 0.210
         - 0.173
-        - 0.217
+        - 0.190
       * - DAC half unit, share (%)
         - 1
-        - 0.655
-        - 0.736
-        - 0.574
-        - 0.723
+        - 0.802
+        - 0.914
+        - 0.741
+        - 0.832
 
    The Z+ path of the subtractor, which also passes the turnaround, spreads
-   more than the plan's 0.5% at every corner. The gain
-   sigma of the model is still 0.44 to 0.58%, and every sample is within 3%.
-   The raw offset is about half of the plan's 3 mV. One whole-circuit run
-   at tt with 4 mismatch samples (commit bfffa4d, extracted core) printed
-   offset_before of 1.11, -2.25, 0.21 and 3.90 mV at vcm 0.7 V, a sigma of
-   2.54 mV whose 95% interval from 4 samples is 1.4 to 9.5 mV. The model's
-   1.67 mV lies inside it, and the two draw different samples, so the run
-   neither confirms nor refutes the model's figure.
+   more than the plan's 0.5% at every corner. The gain sigma of the model is
+   still 0.43 to 0.55%, and every sample is within 3%. The DAC's common
+   full-scale spread fell from 2.8 to 3.6% on commit 2b27ee9, when the
+   bias cell's MN6 sank the DAC's current, to 0.81 to 0.93% with the V/R
+   reference. The raw offset reads 2.23 to 2.31 mV, below the plan's 3 mV.
+   On commit 2b27ee9 the same decks gave 1.66 to 1.70 mV. The copies draw
+   other samples now, because the bias cell in each copy holds more devices
+   ahead of the others, and the two estimates at tt (1.67 and 2.26 mV) each
+   lie just outside the other's 95% interval for 30 copies. No cause other
+   than the draw was looked for. One whole-circuit run at tt with 4 mismatch
+   samples (commit bfffa4d, extracted core) printed offset_before of 1.11,
+   -2.25, 0.21 and 3.90 mV at vcm 0.7 V, a sigma of 2.54 mV whose 95%
+   interval from 4 samples is 1.4 to 9.5 mV, and both model figures lie
+   inside it.

@@ -270,9 +270,10 @@ the core was drawn. The table lists the cases and what covers each.
        ended at full scale and left 6.55 mV at tt, so the span was 18.5 mV
        against the ±19 mV of the specification, and 15.7 mV at ff_cold.
      - range short
-     - 0.8 uA units and a larger bias sink for the DAC (design notes,
-       section 5). The span is 20.9 mV or more at every corner, and the LSB
-       is 0.67 to 0.93 mV in place of 0.6, which signoff/pending records.
+     - 0.8 uA units and a larger bias sink for the DAC first, which reached
+       the span but left the LSB at 0.67 to 0.93 mV. The unit current now
+       comes from vref/3 over a res_high_po resistor (section 5 below), so the LSB
+       is 0.618 to 0.633 mV and the span 19.45 mV or more at every corner.
      - trim_span_pos, trim_span_neg, trim_lsb_pos, trim_lsb_neg at every
        corner with 4 samples; past_span_code and past_span_done at tt for
        each sign
@@ -292,7 +293,61 @@ the core was drawn. The table lists the cases and what covers each.
        cells.
      - doc/datasheet.rst
 
-5  Checked and not taken
+5  Trim DAC reference
+--------------------
+
+The V/R reference of the trim DAC changes the bias cell, so it was worked
+through once more at its worst corners before its rows were set. The table
+lists the cases and what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold with vdd at 1.62 V the DAC diode holds ibp_dac 0.43 V above
+       vss, so vref/2 on RT leaves the follower no headroom and the loop
+       saturates.
+     - range short at ss_cold
+     - vref/3 on RT and a wide lvt follower, 0.13 V of Vds against 0.06 V
+       of Vdsat.
+     - trim_span_pos and trim_span_neg at ss_cold with 4 samples
+   * - R2
+     - The OTA and follower form a feedback loop on a 160 kOhm node, which
+       can ring or oscillate at ff_cold.
+     - unit current unstable
+     - 0.5 pF on the follower's gate.
+     - dacref_pm at every corner
+   * - R3
+     - A reference that stays off is hidden by the startup bench, because the
+       DAC draws only about 7% of the supply current, inside its 10% window.
+     - trim dead after power-up
+     - The reference's own start figure after a supply ramp.
+     - dacref_start at every corner
+   * - R4
+     - A narrow RT drifts against RX with the kit's poly width shift, up to
+       3.3% for 0p35 units.
+     - LSB spread
+     - RT of 1p41 units, 0.7% drift.
+     - trim_lsb_pos and trim_lsb_neg at every corner
+   * - R5
+     - The OTA tail and the divider could push the power over 0.6 mW.
+     - power
+     - A 1.2 uA tail from vdd and a divider fed from vref. The smaller units
+       save more than the OTA spends.
+     - power at tt
+   * - R6
+     - The planted decimal slip sat on MN6, which is gone.
+     - fault lost
+     - The slip moves to the RT units.
+     - the fault dac_bias_decimal (spec:power)
+
+6  Checked and not taken
 ------------------------
 
 A recount of the subtractor at 150 uA counted the output leg twice. From vdd

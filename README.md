@@ -51,12 +51,12 @@ three are drawn by the Magic Tcl script named in the last column.
 
 | Block | Source | Function | Layout |
 |---|---|---|---|
-| bias | cells/bias.sch | 10 uA bench input, plain 5 uA copies to every block | |
+| bias | cells/bias.sch | 10 uA bench input, plain 5 uA copies to every block, trim DAC reference of vref/3 over res_high_po | |
 | input_switch | cells/input_switch.sch | lvt series gates (conn) and shunt gate (zero) | |
 | fdccii | cells/fdccii.py, .sch | lvt input pairs, folded cascode, class-AB X and Z with NMOS-side translinear control | layout/fdccii.tcl |
 | gain_res | cells/gain_res.sch | RX (2 units) and RL (10 units), with dummies | layout/gain_res.tcl |
 | subtractor | cells/subtractor.py, .sch | cascode I_B sources, wide-swing lvt Wilson mirrors with level shifts, lvt turnaround into out | layout/subtractor.tcl |
-| trim_dac | cells/trim_dac.py, .sch | cascoded 0.8 uA units, weights 1 to 16 and a half unit, steered by trim5 | |
+| trim_dac | cells/trim_dac.py, .sch | cascoded units of a third of the bias cell's reference (0.62 uA at tt), weights 1 to 16 and a half unit, steered by trim5 | |
 | comparator | cells/comparator.py, .sch | preamp, StrongARM latch and SR latch, unpowered after calibration | |
 | tinyshunt | spice/tinyshunt.spice | top level, sense inputs tied to X and Z, wiring estimates between cells | |
 | cal_sar | rtl/cal_sar.sv | reset synchroniser, sequence and search, co-simulated through d_cosim | |
@@ -67,7 +67,7 @@ three are drawn by the Magic Tcl script named in the last column.
 |---|---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V | analog and logic supply |
 | inp, inn | input | 0.7 to 1.1 V common mode, ±40 mV | shunt terminals |
-| vref | input | 0.9 V, 10 ohm or less | RL return and comparator reference |
+| vref | input | 0.9 V, 10 ohm or less | RL return, comparator reference and trim DAC reference |
 | ibias | input | 10 uA into the pin | bias current |
 | out | output | 0.9 V ± 0.4 V into 2 pF | amplified drop |
 | conn, zero | digital input | vss or vdd | series switches on, shunt on |
@@ -244,24 +244,41 @@ bounded budget terms. `make yield` runs the model bench at tt, ss_cold, ss_hot
 and ff_cold and writes build/model/records.md, with the yield, worst residual,
 code range and a table of spreads against the plan, and
 build/model/calibration_CORNER.csv with the code, residual offset and gain of
-every sample. The model bench takes 180 to 230 CPU seconds per corner, 92 to
-111 of them in the comparator runs (commit 2b27ee9).
+every sample. The model bench takes 237 to 295 CPU seconds per corner
+(`make yield` on commit 8a54dc0, while other runs shared the cores).
 
 The table gives the records of that run, from the model fed by the extracted
-core and the schematics of the other leaves (commit 2b27ee9).
+core and the schematics of the other leaves. The LSB is the model's, from the
+DAC steps of its block bench.
 
-| Corner | Offset yield | Gain yield | Worst offset | Codes | model_gain |
+| Corner | Offset yield | Gain yield | Worst offset | Gain sigma | Codes | LSB | model_gain |
+|---|---|---|---|---|---|---|---|
+| tt | 100.00% | 100.00% | 0.591 mV | 0.469% | -15 to 15 | 0.625 mV | 0.015% |
+| ss_cold | 100.00% | 100.00% | 0.558 mV | 0.551% | -15 to 15 | 0.627 mV | 0.028% |
+| ss_hot | 100.00% | 100.00% | 0.621 mV | 0.425% | -15 to 15 | 0.625 mV | 0.023% |
+| ff_cold | 100.00% | 100.00% | 0.695 mV | 0.504% | -14 to 14 | 0.626 mV | 0.015% |
+
+The spreads that the same run measured are listed below against the
+constants of the plan, as sigma over 30 copies.
+
+| Spread | Plan | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| tt | 100.00% | 100.00% | 0.622 mV | -12 to 11 | 0.015% |
-| ss_cold | 100.00% | 100.00% | 0.632 mV | -11 to 11 | 0.028% |
-| ss_hot | 100.00% | 100.00% | 0.706 mV | -10 to 10 | 0.023% |
-| ff_cold | 100.00% | 100.00% | 0.539 mV | -14 to 13 | 0.015% |
+| X-to-Z copy, Z+ side | 0.5% | 0.293% | 0.370% | 0.271% | 0.301% |
+| X-to-Z copy, Z- side | 0.5% | 0.232% | 0.291% | 0.214% | 0.240% |
+| subtractor, Z+ to out | 0.5% | 0.700% | 0.837% | 0.623% | 0.759% |
+| subtractor, Z- to out | 0.5% | 0.368% | 0.425% | 0.317% | 0.416% |
+| RL/RX | 0.2% | 0.177% | 0.177% | 0.174% | 0.179% |
+| raw offset, input-referred | 3 mV | 2.258 mV | 2.312 mV | 2.306 mV | 2.227 mV |
+| comparator trip point at out | 1 mV | 0.674 mV | 0.622 mV | 0.694 mV | 0.695 mV |
+| DAC full scale | none | 0.850% | 0.926% | 0.812% | 0.859% |
+| DAC weight 1, share | 1% | 1.008% | 1.146% | 0.943% | 1.033% |
+| DAC weight 16, share | 0.25% | 0.185% | 0.210% | 0.173% | 0.190% |
 
 ## 8 Open items
 
-Every part of the specification that is not built yet stands in
-signoff/pending with its reason: the noise goal, the model's block benches
-as plain decks and its spreads from simulated mismatch samples, the LSB of
-0.6 mV, and the later work. Design failures met so far are in
-doc/design_notes.rst, attempts at missed limits in doc/attempts, and the
-review of the plan and its later changes in doc/design_review.rst.
+signoff/pending holds the one open item, the noise goal, a stretch row that
+gates nothing (41.9 uV against 30 uV, one attempt in doc/attempts). The
+second gain range and the chopping of the input pairs are later work of the
+specification and are not part of this release. Design failures met so far
+are in doc/design_notes.rst, and the review of the plan and its later changes
+in doc/design_review.rst.
