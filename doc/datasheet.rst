@@ -15,7 +15,9 @@ copies the input difference onto RX (2 kOhm), a current subtractor of two
 wide-swing Wilson mirrors returns the Z difference through RL (10 kOhm) to a
 0.9 V reference, and the gain is 2RL/RX. After every reset the calibration logic trims the input offset with a
 signed 6-bit current DAC at the Z nodes, then reconnects the inputs and
-asserts done.
+asserts done. The DAC's unit current comes from vref/3 over a resistor of
+the same poly as RX, so its input-referred step stays near 0.625 mV at
+every corner.
 
 The conveyor, the subtractor and the gain resistors are drawn, and every
 figure of the amplifier is simulated with their extracted netlists
@@ -36,7 +38,7 @@ The signal path and the calibration loop are shown below.
    inn ── input_switch ── Y- ┴─ fdccii ───┤                    │
                                           └── Z+, Z- ── subtractor ── out ── RL ── vref
                                 trim_dac ───── Z+ or Z- ──┘              │
-   ibias ── bias ── 5 uA to every block                  comparator (out against vref)
+   ibias ── bias ── 5 uA, DAC reference                  comparator (out against vref)
                                                                          │ cmp_out
                                         cal_sar ── conn, zero, trim5..0, half, cmp_en, cmp_clk, done
 

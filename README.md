@@ -21,7 +21,7 @@ rejection does not rest on resistor matching.
  inn ── input_switch ── Y- ┴─ fdccii ───┤                    │
                                         └── Z+, Z- ── subtractor ── out ── RL ── vref
                               trim_dac ───── Z+ or Z- ──┘              │
- ibias ── bias ── 5 uA to every block                  comparator (out against vref)
+ ibias ── bias ── 5 uA, DAC reference                  comparator (out against vref)
                                                                        │ cmp_out
                                       cal_sar ── conn, zero, trim5..0, half, cmp_en, cmp_clk, done
 ```
@@ -30,7 +30,9 @@ After reset release the calibration logic opens the series input switches,
 shorts Y+ to Y-, and runs a successive-approximation search of a signed 6-bit
 trim DAC at the Z nodes against a preamp and StrongARM comparator. A half unit
 then centres the residual, the inputs are reconnected and done is asserted,
-12 clock cycles after release with a 1 MHz clock.
+12 clock cycles after release with a 1 MHz clock. The DAC's unit current is
+taken from vref/3 over a res_high_po resistor in the bias cell, so its
+input-referred step of about 0.625 mV follows RX over the corners.
 
 The conveyor, the subtractor and the gain resistors are drawn in Magic, and
 every bench simulates their extracted netlists. The other leaves are
