@@ -147,10 +147,8 @@ those transistors.
 
 .. include:: characteristics.rst
 
-The curves below come from `make plots` on commit 51eff23, with the core
-extracted. The trim DAC and its reference current changed after that commit,
-which moves the calibration plot's trim steps but none of the other curves.
-Gain and phase at vcm 0.9 V at every corner are shown first.
+The curves below come from `make plots` on commit 8a54dc0, with the core
+extracted. Gain and phase at vcm 0.9 V at every corner are shown first.
 
 .. image:: figures/gain_response.png
 
@@ -207,7 +205,7 @@ where the logic samples it. The sequence is given in the table below.
      - conn = 1, done = 1, trim and half held until the next reset
 
 The plot below shows the power-up, the calibration and the gain steps of
-the whole-circuit bench at tt, from `make plots` on commit 51eff23.
+the whole-circuit bench at tt, from `make plots` on commit 8a54dc0.
 
 .. image:: figures/calibration.png
 
