@@ -217,9 +217,9 @@ One LSB is a unit of 0.62 uA at a Z node at tt, and the trim range is
 current, vref/3 forced on RT by a small OTA and follower. RT is res_high_po
 as RX is, so the input-referred step follows the ratio of RX to RT and
 changes little between corners. The table below gives the trim bench's
-figures on commit 2025738 (extracted, both signs and four mismatch samples),
-which came after the run of section 3. The rows hold the span at 19 mV or
-more and the LSB between 0.6 and 1.0 mV.
+figures in the run of section 5 (extracted core, both signs and four
+mismatch samples at each corner). The rows hold the span at 19 mV or more
+and the LSB between 0.6 and 1.0 mV.
 
 .. list-table::
    :header-rows: 1
@@ -242,9 +242,8 @@ more and the LSB between 0.6 and 1.0 mV.
 
 An offset past the span ends the search at full scale toward the null. With
 30 mV of either sign planted after the input short at tt, the code was
-±31.5 and done rose 11.50 us after reset release. The larger units raise
-the power after calibration to 0.585 mW at tt (whole bench on commit
-9f49d4f, extracted).
+±31.5 and done rose 11.50 us after reset release. The power after
+calibration is 0.576 mW at tt in the same run.
 
 An abort by rst_n at any point clears zero and isolated from the same
 reset, and conn is taken as neither isolated nor zero, so the series

@@ -748,4 +748,11 @@ source.
    samples (commit bfffa4d, extracted core) printed offset_before of 1.11,
    -2.25, 0.21 and 3.90 mV at vcm 0.7 V, a sigma of 2.54 mV whose 95%
    interval from 4 samples is 1.4 to 9.5 mV, and both model figures lie
-   inside it.
+   inside it. On commit 8a54dc0 the whole bench at tt, vcm 0.7 V, with 8
+   samples (`signoff sim signoff/tinyshunt.toml whole --corner tt --samples 8
+   --at vcm=0.7`) printed offset_before from -1.52 to +0.92 mV, a sigma of
+   0.91 mV whose 95% interval is 0.60 to 1.86 mV. The model's 2.26 mV lies
+   above it. The disagreement is not resolved. Because the model's raw
+   offset is the larger, it spends more of the trim range than the
+   transistors do, and the residual after calibration does not depend on it
+   inside the span.

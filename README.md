@@ -108,38 +108,40 @@ doc/figures.
 ## 5 Results
 
 The table gives the worst figure of every row over its corners, common-mode
-points and mismatch samples, from one whole `signoff run` of commit ff8460e
-on a clean clone (`bash .ci/run`, 55 minutes on 8 cores, every configuration
-`SIGNOFF PASS`). fdccii, subtractor and gain_res are simulated from their
-extraction (capacitance only) and the other leaves from their schematics,
-which the sign-off reports as "met on the schematic". The schematic column
-comes from `signoff sim` of the ac, cmrr and psrr benches with `--schematic`
-on commit 51eff23, whose circuits differ from ff8460e only in the trim DAC
-and its bias sink. doc/datasheet.rst, section 5, gives min, typ and max.
+points and mismatch samples, from one whole `signoff run` of commit 8a54dc0
+on a clean clone with an empty HOME (`bash .ci/run`, 62 minutes on 8 cores,
+every configuration `SIGNOFF PASS`). fdccii, subtractor and gain_res are
+simulated from their extraction (capacitance only) and the other leaves from
+their schematics, which the sign-off reports as "met on the schematic". The
+schematic column comes from `signoff sim` of the ac, cmrr and psrr benches
+with `--schematic` on the same commit. doc/datasheet.rst, section 5, gives
+min, typ and max.
 
 | Row | Limit | Worst, extracted | Worst, schematic | Where (extracted) | Margin |
 |---|---|---|---|---|---|
-| gain_100k | 9.7 to 10.3 V/V | 9.888 V/V | 9.904 V/V | ss_cold, vcm 0.7 V, sample 1 | 0.19 V/V |
-| bw_3db | at least 2 MHz | 2.94 MHz | 3.17 MHz | ss_hot, vcm 0.7 V, sample 1 | 0.94 MHz |
-| cmrr_dc | at least 70 dB | 75.2 dB | 73.5 dB | ss_cold, sample 10 | 5.2 dB |
-| psrr_1m | at least 30 dB | 50.8 dB | 48.5 dB | ss_hot, vcm 0.7 V, sample 3 | 20.8 dB |
+| gain_100k | 9.7 to 10.3 V/V | 9.884 V/V | 9.834 V/V | ss_cold, vcm 0.7 V, sample 5 | 0.18 V/V |
+| bw_3db | at least 2 MHz | 2.86 MHz | 3.04 MHz | ss_hot, vcm 0.7 V, sample 1 | 0.86 MHz |
+| cmrr_dc | at least 70 dB | 74.9 dB | 70.2 dB | ss_cold, sample 9 | 4.9 dB |
+| psrr_1m | at least 30 dB | 49.4 dB | 49.4 dB | ss_hot, vcm 1.1 V, sample 4 | 19.4 dB |
 
 The other rows of the same run are listed below, every one on the extracted
 core unless the source says otherwise.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| offset_cal | within ±1.5 mV | 0.394 mV | tt, vcm 0.7 V, sample 4 | extracted core |
+| offset_cal | within ±1.5 mV | -0.324 mV | tt, vcm 1.1 V, sample 1 | extracted core |
 | cal_time | at most 16 us | 11.50 us | every corner | extracted core |
-| power | at most 0.6 mW | 0.585 mW | tt | extracted core |
+| power | at most 0.6 mW | 0.576 mW | tt | extracted core |
 | function_tt | 9.7 to 10.3 V/V | 9.965 V/V | tt | extracted core |
-| function_corners | 9.7 to 10.3 V/V | 9.948 V/V | ss_hot, vcm 0.7 V | extracted core |
+| function_corners | 9.7 to 10.3 V/V | 9.947 V/V | ss_hot, vcm 0.7 V | extracted core |
 | loop_pm | at least 45 deg | 53.0 deg | ff_cold, vcm 1.1 V | extracted core |
-| wilson_pm | at least 45 deg | 58.4 deg | ff_cold, vcm 0.7 V, -40 mV | extracted core |
+| wilson_pm | at least 45 deg | 58.2 deg | ff_cold, vcm 0.7 V, -40 mV | extracted core |
+| dacref_pm | at least 45 deg | 63.6 deg | ff_cold | schematic |
 | startup | at most 10 us | 4.62 us | ss_cold | extracted core |
-| comparator_offset | within ±3 mV at out | -1.22 mV | tt, sample 5 | schematic |
-| trim_span_pos, trim_span_neg | at least 19 mV | 20.93 mV | ff_cold, sample 2 | extracted core |
-| trim_lsb_pos, trim_lsb_neg | 0.6 to 1.0 mV | 0.665 to 0.931 mV | ff_cold, ss_hot | extracted core |
+| dacref_start | at most 10 us | 0.63 us | ss_cold | schematic |
+| comparator_offset | within ±3 mV at out | +1.22 mV | ff_cold, sample 4 | schematic |
+| trim_span_pos, trim_span_neg | at least 19 mV | 19.45 mV | ff_cold, sample 1, trim5 high | extracted core |
+| trim_lsb_pos, trim_lsb_neg | 0.6 to 1.0 mV | 0.618 to 0.633 mV | ff_cold, ss_cold | extracted core |
 | past_span_code_pos, past_span_code_neg | 31.5 toward the null | 31.5 | tt, ±30 mV planted | extracted core |
 | past_span_done_pos, past_span_done_neg | at most 16 us | 11.50 us | tt | extracted core |
 | model_gain | at most 1% | 0.028% | ss_cold | model against transistors |
@@ -148,23 +150,28 @@ core unless the source says otherwise.
 | flow_route | 0 violations | 0 | sky130hd | routed netlist |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 46.99 ns, 0.824 ns | slow, 5% derate | routed netlist |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 48.86 ns, 0.100 ns | fast, 5% derate | routed netlist |
-| offset_raw | printed | -2.36 to +4.17 mV | 32 runs | extracted core |
-| cmrr_dc_stretch | at least 90 dB (goal) | 75.2 dB, missed | ss_cold, sample 10 | extracted core |
+| offset_raw | printed | +0.29 to +1.02 mV | 32 runs | extracted core |
+| cmrr_dc_stretch | at least 90 dB (goal) | 74.9 dB, missed | ss_cold, sample 9 | extracted core |
 | noise_in | at most 30 uV (goal) | 41.9 uV, missed | tt, estimated from .noise | extracted core |
 
-The drawn blocks' own rows in the same run were copy_error 0.743%
-(ss_cold, sample 7, limit 2.8%), sub_gain_error +1.475% (ff_cold, sample 6,
-limit ±1.8%) and gain_res_ratio -0.467% (ff_cold, sample 6, limit ±1%), each on its extraction with DRC and LVS clean. The areas are
+The drawn blocks' own rows in the same run were copy_error 0.490%
+(ss_cold, sample 8, limit 2.8%), sub_gain_error -1.017% (ss_cold,
+sample 9, limit ±1.8%) and gain_res_ratio -0.467% (ff_cold, sample 6,
+limit ±1%), each on its extraction with DRC and LVS clean. The areas are
 71,477 um² (fdccii), 46,777 um² (subtractor) and 2,441 um² (gain_res), from
-their LVS figures, so the drawn core covers 120,695 um². All five planted faults were caught in that run. The series PMOS gates on
-the wrong control failed function_tt, the decimal slip on the trim DAC's bias
-sink failed power, a fifth finger on the output device of the Z- Wilson pair
-failed gain_100k here and LVS in the subtractor's own run, an inverted sign
-bit failed logic_bench, and conn taken from the isolated flop alone failed
-logic_abort_overlap. The run took 55 minutes against the 30 that CI aims at,
-with other simulations sharing the cores. Its spec stage alone took 2,805 s,
-most of it in the 43 whole-circuit transients of about 215 CPU seconds each
-and the 16 trim runs. Every commit after ff8460e changes documents only.
+their LVS figures, so the drawn core covers 120,695 um². The mismatch draws
+of every bench that holds a bias cell differ from earlier runs, because the
+cell now has more devices ahead of the others.
+
+All five planted faults were caught in that run. The series PMOS gates on
+the wrong control failed function_tt, the decimal slip on the RT units of
+the DAC reference failed power, a fifth finger on the output device of the
+Z- Wilson pair failed gain_100k here and LVS in the subtractor's own run, an
+inverted sign bit failed logic_bench, and conn taken from the isolated flop
+alone failed logic_abort_overlap. The run took 62 minutes against the 30
+that CI aims at, with `make plots` sharing the cores for its first 35
+minutes. Its spec stage took 3,203 s and its fault stage 416 s. Every commit
+after 8a54dc0 changes documents, plots and the datasheet's table script only.
 
 ## 6 Building and testing
 
