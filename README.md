@@ -172,6 +172,9 @@ alone failed logic_abort_overlap. The run took 62 minutes against the 30
 that CI aims at, with `make plots` sharing the cores for its first 35
 minutes. Its spec stage took 3,203 s and its fault stage 416 s. Every commit
 after 8a54dc0 changes documents, plots and the datasheet's table script only.
+A second `bash .ci/run` on a clean clone of commit 130ca44, with the cores
+not shared, took 52 minutes, passed every configuration and printed the
+same figures in every row.
 
 ## 6 Building and testing
 
