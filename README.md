@@ -270,21 +270,8 @@ DAC steps of its block bench.
 | ss_hot | 100.00% | 100.00% | 0.621 mV | 0.425% | -15 to 15 | 0.625 mV | 0.023% |
 | ff_cold | 100.00% | 100.00% | 0.695 mV | 0.504% | -14 to 14 | 0.626 mV | 0.015% |
 
-The spreads that the same run measured are listed below against the
-constants of the plan, as sigma over 30 copies.
-
-| Spread | Plan | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| X-to-Z copy, Z+ side | 0.5% | 0.293% | 0.370% | 0.271% | 0.301% |
-| X-to-Z copy, Z- side | 0.5% | 0.232% | 0.291% | 0.214% | 0.240% |
-| subtractor, Z+ to out | 0.5% | 0.700% | 0.837% | 0.623% | 0.759% |
-| subtractor, Z- to out | 0.5% | 0.368% | 0.425% | 0.317% | 0.416% |
-| RL/RX | 0.2% | 0.177% | 0.177% | 0.174% | 0.179% |
-| raw offset, input-referred | 3 mV | 2.258 mV | 2.312 mV | 2.306 mV | 2.227 mV |
-| comparator trip point at out | 1 mV | 0.674 mV | 0.622 mV | 0.694 mV | 0.695 mV |
-| DAC full scale | none | 0.850% | 0.926% | 0.812% | 0.859% |
-| DAC weight 1, share | 1% | 1.008% | 1.146% | 0.943% | 1.033% |
-| DAC weight 16, share | 0.25% | 0.185% | 0.210% | 0.173% | 0.190% |
+The spreads that the same run measured, against the constants of the plan,
+are tabled in doc/design_notes.rst, section 7.6.
 
 ## 8 Open items
 
