@@ -576,7 +576,9 @@ larger units keep their room below Z.
    where 137.53 um was meant. It does not give ten times the current. The
    follower runs out of headroom, RT sits at 0.23 V and ibp_dac carries
    13 uA, about seven times its value, and the power at tt reads 0.794 mW
-   (whole bench on a patched copy of commit 9a1ccee).
+   (whole bench on a patched copy of commit 9a1ccee). The model bench at tt
+   on a patched copy of commit 8182bb0 read an LSB of 4.45 mV against
+   0.625 mV, so the slip moves a figure of the model as well.
 
 6  Calibration logic
 ------------------------------
