@@ -18,7 +18,7 @@ xbias   vdd 0 ibias vref ibn_fd ibp_fd ibn_sub ibp_sub ibp_dac ibn_cmp
 + dac_force dac_sense bias
 vinj    dac_sense dac_force dc 0 ac 1
 
-* DAC as the load on ibp_dac, every unit on the dump, Z held at the Wilson
+* DAC as the load on ibp_dac, every unit on the dump, Z held at the Z mirror
 * input level
 vzp     zp 0 1.05
 vzn     zn 0 1.05

@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 .include build/netlist/bias.spice
 
-* Z held at the Wilson input level at rest, 1.04 V at tt to 1.15 V at
+* Z held at the Z mirror input level at rest, 1.04 V at tt to 1.15 V at
 * ss_cold. It reaches 1.22 V at full scale, where the copy loses about 0.45%.
 .param vcm = 0.9
 .param vz  = 1.05

@@ -8,7 +8,7 @@ from schgen import Sheet
 P = dict(
     # 5 uA bias unit and its cascode, repeated six times for I_B
     bias_sw=16, bias_sl=2, bias_cw=16, bias_cl=2,
-    # Wilson pairs, their lvt cascodes, level shifts and Z capacitors
+    # Z mirror pairs, their lvt cascodes, level shifts and Z capacitors
     wil_w=64, wil_nf=4, wil_l=4, wcas_w=80, wcas_nf=8, wcas_l=1,
     ls_w=64, ls_nf=8, ls_l=1, lsb_w=8, lsb_nf=1, lsb_l=1, cz_w=32, cz_l=32, cl_w=50, cl_l=50,
     # turnaround pair and cascodes
@@ -33,7 +33,7 @@ s.res("res_high_po_0p35", "RP1", 0, 450, P["rp1_l"], P="pg", M="pm", B="vss",
 s.res("res_high_po_0p35", "RP2", 0, 750, P["rp2_l"], P="pm", M="ibp", B="vss",
       note="second drop, source cascode gates")
 s.res("res_high_po_0p35", "RN", 300, 450, P["rn_l"], P="ibn", M="nd", B="vss",
-      note="drop sets the Wilson cascode gates")
+      note="drop sets the Z mirror cascode gates")
 s.fet("nfet_01v8_lvt", "MNB", 300, 750, P["nb_w"], P["nb_l"], P["nb_nf"], D="nd", G="nd", S="vss", B="vss",
       note="lvt diode, tracks the cascodes and sets the level-shift sinks")
 tgate = P["tgate"]
@@ -45,14 +45,14 @@ for tag, znet, x in [("P", "zp", 600), ("N", "zn", 900)]:
     s.fet("pfet_01v8_lvt", f"MPS{tag}C", x, 150, cw * n6, cl, n6, D=znet, G="ibp", S=f"s{tag.lower()}", B="vdd",
           note="six cascode units")
 
-# Wilson mirrors, one for each Z node
+# level-shifted cascode mirrors, one for each Z node
 ww, wnf, wl = P["wil_w"], P["wil_nf"], P["wil_l"]
 cw2, cnf, cl2 = P["wcas_w"], P["wcas_nf"], P["wcas_l"]
 lw, lnf, ll = P["ls_w"], P["ls_nf"], P["ls_l"]
 bw, bnf, bl = P["lsb_w"], P["lsb_nf"], P["lsb_l"]
-wilsons = [("P", "Z+ Wilson", "zp", "zsp", "tap", "into the turnaround", 1500),
-           ("N", "Z- Wilson", "zn", "zsn", "out", "sinks from out", 2700)]
-for tag, title, znet, sense, drain, role, x in wilsons:
+mirrors = [("P", "Z+ mirror", "zp", "zsp", "tap", "into the turnaround", 1500),
+           ("N", "Z- mirror", "zn", "zsn", "out", "sinks from out", 2700)]
+for tag, title, znet, sense, drain, role, x in mirrors:
     t = tag.lower()
     s.text(x, -300, title)
     s.fet("nfet_01v8_lvt", f"MN{tag}F", x, 150, lw, ll, lnf, D="vdd", G=sense, S=f"g{t}", B="vss",

@@ -44,7 +44,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 300 450 0 0 {name=RN L=70 model=res_high_p
 C {devices/lab_pin.sym} 300 420 0 1 {name=l15 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 300 480 0 1 {name=l16 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 280 450 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {drop sets the Wilson cascode gates} 360 430 0 0 0.2 0.2 {}
+T {drop sets the Z mirror cascode gates} 360 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 750 0 0 {name=MNB L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 720 0 1 {name=l18 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l19 sig_type=std_logic lab=nd}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 880 150 0 0 {name=l35 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 920 180 0 1 {name=l36 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 920 150 0 1 {name=l37 sig_type=std_logic lab=vdd}
 T {six cascode units} 960 130 0 0 0.2 0.2 {}
-T {Z+ Wilson} 1500 -300 0 0 0.3 0.3 {}
+T {Z+ mirror} 1500 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 150 0 0 {name=MNPF L=1 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 120 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 150 0 0 {name=l39 sig_type=std_logic lab=zsp}
@@ -121,7 +121,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 750 0 0 {name=CLP model=cap_mim_m3_1 W=50
 C {devices/lab_pin.sym} 1500 720 0 1 {name=l64 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1500 780 0 1 {name=l65 sig_type=std_logic lab=zsp}
 T {5 pF lead across the level shift, without it the loop keeps 18 to 25 degrees} 1560 730 0 0 0.2 0.2 {}
-T {Z- Wilson} 2700 -300 0 0 0.3 0.3 {}
+T {Z- mirror} 2700 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 150 0 0 {name=MNNF L=1 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 120 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2680 150 0 0 {name=l67 sig_type=std_logic lab=zsn}

@@ -1,5 +1,5 @@
 # ============================================================================
-# subtractor.tcl    Wilson mirrors, I_B sources and turnaround in rows
+# subtractor.tcl    Z mirrors, I_B sources and turnaround in rows
 # ============================================================================
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -12,19 +12,19 @@ draw::power_nets {vdd vss}
 draw::row passives {RN gap RP1 gap RP2 CZP CZN CLP CLN}
 
 # ----------------------------------------------------------------------------
-# Wilson mirrors
+# Z mirrors
 # ----------------------------------------------------------------------------
 # Each matched pair is interleaved ABBA finger by finger, so the input and
 # output devices of a mirror share one centroid.
 draw::row level_shift {
     MNPF:4 MNPS:1 MNB:1 MNNS:1 MNPF:4 MNNF:4 MNNF:4
 }
-draw::row wilson_pair {
+draw::row mirror_pair {
     MNP1:1 MNP2:1 MNP2:1 MNP1:1 MNP1:1 MNP2:1 MNP2:1 MNP1:1
     gap
     MNN1:1 MNN2:1 MNN2:1 MNN1:1 MNN1:1 MNN2:1 MNN2:1 MNN1:1
 }
-draw::row wilson_cascode {
+draw::row mirror_cascode {
     MNP1C:2 MNP2C:2 MNP2C:2 MNP1C:2 MNP1C:2 MNP2C:2 MNP2C:2 MNP1C:2
     gap
     MNN1C:2 MNN2C:2 MNN2C:2 MNN1C:2 MNN1C:2 MNN2C:2 MNN2C:2 MNN1C:2

@@ -2,7 +2,7 @@
 * tinyshunt.spice    top level of the current-mode amplifier
 * ============================================================================
 * The leaves come from the xschem netlists in build/netlist. The core brings
-* out the follower sense inputs sp and sn and the Wilson sense inputs zsp and
+* out the follower sense inputs sp and sn and the Z mirror sense inputs zsp and
 * zsn, so that the loop benches can break those loops there. tinyshunt ties
 * sp and sn to xp and xn at the RX terminals, and zsp and zsn to zp and zn.
 * The bias cell's trim reference loop is closed inside the core, where one net
@@ -45,7 +45,7 @@ cwire_out out vss 20f
 .ends tinyshunt_core
 
 * ----------------------------------------------------------------------------
-* product, follower and Wilson loops closed
+* product, follower and Z mirror loops closed
 * ----------------------------------------------------------------------------
 .subckt tinyshunt vdd vss inp inn vref ibias out conn zero
 + trim5 trim4 trim3 trim2 trim1 trim0 half cmp_en cmp_clk cmp_out

@@ -1,4 +1,4 @@
-* wilson.sp    phase margin of both Wilson loops, broken at zsp and zsn
+* z_mirror.sp    phase margin of both Z mirror loops, broken at zsp and zsn
 * ----------------------------------------------------------------------------
 .include spice/tinyshunt.spice
 
@@ -23,7 +23,7 @@ rref    ref_src vref 10
 ibias   0 ibias {ibias}
 
 * Full trim code, steered to the side that the input loads, so that one
-* Wilson carries its largest current and the other its smallest.
+* Z mirror carries its largest current and the other its smallest.
 .param trim_full = 1
 vsign   sign 0 {vdiff < 0 ? vdd : 0}
 vcode   code 0 {trim_full > 0 ? vdd : 0}
@@ -32,7 +32,7 @@ xdut vdd 0 inp inn vref ibias out vdd 0 sign code code code code code code 0 0 c
 + xp xn xp xn zp zn zsp zsn tinyshunt_core
 cload out 0 2p
 
-* Each Wilson is broken at its sense input, which carries the level-shift
+* Each Z mirror is broken at its sense input, which carries the level-shift
 * gate and the phase-lead capacitor CL to g, so the load there is no bare gate. A
 * voltage and a current injection are combined (Middlebrook's double
 * injection), which is exact whatever the loads on the two sides.
