@@ -1,6 +1,7 @@
 * ac.sp    differential gain and bandwidth into 2 pF
 * ----------------------------------------------------------------------------
 .include spice/tinyshunt.spice
+.option klu
 
 * supply through a bond wire
 vsupply supply 0 {vdd}

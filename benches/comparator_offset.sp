@@ -1,6 +1,7 @@
 * comparator_offset.sp    comparator trip point by bisection
 * ----------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.option klu
 
 * supply through a bond wire, bias from the bias cell
 vsupply supply 0 {vdd}
@@ -52,7 +53,7 @@ repeat 11
   let middle = ($low + $high) / 2
   set middle_value = "$&middle"
   alter @vdiff[dc] = $middle_value
-  tran 1n 4.5u
+  tran 1n 4.5u 0 10n
 
   * Both strobes are read before they fall. The second one decides, and the
   * first shows whether a decision remembers the one before it.

@@ -1,6 +1,7 @@
 * loop.sp    phase margin of both follower loops, broken at sp and sn
 * ----------------------------------------------------------------------------
 .include spice/tinyshunt.spice
+.option klu
 
 * supply through a bond wire
 vsupply supply 0 {vdd}

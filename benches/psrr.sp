@@ -1,6 +1,7 @@
 * psrr.sp    input-referred supply rejection, figure at 1 MHz
 * ----------------------------------------------------------------------------
 .include spice/tinyshunt.spice
+.option klu
 
 * supply through a bond wire, ripple at the source
 vsupply supply 0 dc {vdd} ac 0

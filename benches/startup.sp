@@ -1,6 +1,7 @@
 * startup.sp    settling after a supply ramp with +40 mV applied
 * ----------------------------------------------------------------------------
 .include spice/tinyshunt.spice
+.option klu
 
 * supply through a bond wire, at its full value for the operating point and
 * then ramped from zero, valid at 1 us

@@ -1,6 +1,7 @@
 * trim.sp    input-referred trim step and span of each sign
 * ----------------------------------------------------------------------------
 .include spice/tinyshunt.spice
+.option klu
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply through a bond wire

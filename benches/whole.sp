@@ -3,6 +3,11 @@
 .include spice/tinyshunt.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* The trapezoidal rule rejected a quarter of its steps at the clock and latch
+* edges. Gear integration with KLU gives the same figures in under half the
+* time, and the step may grow to 20 ns between edges.
+.option klu method=gear
+
 * The input holds a live 40 mV drop through calibration, +40 mV at the low
 * and middle common mode and -40 mV at the high one, so a shunt switch that
 * never closes or a series switch that never opens leaves a false trim.
@@ -62,9 +67,10 @@ xbuf_cmp_clk l_cmp_clk 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 xbuf_done    l_done    0 0 vdd vdd done    sky130_fd_sc_hd__buf_2
 cdone done 0 5f
 
-* Holds the step near 0.1 ns for 12 ns after each strobe edge. A coarser step
-* upsets the StrongARM decision at inputs of a millivolt or less.
-vwindow window 0 pulse(0 1 11.999u 0.1n 0.1n 12n 1u)
+* Holds the step near 0.1 ns for 12 ns after each of the six strobe edges.
+* A coarser step upsets the StrongARM decision at inputs of a millivolt or
+* less.
+vwindow window 0 pulse(0 1 11.999u 0.1n 0.1n 12n 1u 6)
 bfine   fine 0 v = v(window) * sin(6.2832e9 * time)
 cfine   fine 0 1f
 
@@ -74,7 +80,7 @@ cload out 0 2p
 
 .control
 save out vref vdd rst_n done cmp_out trim5 trim4 trim3 trim2 trim1 trim0 half i(vsupply)
-tran 5n 28.5u uic
+tran 5n 28.5u 0 20n uic
 write calibration.raw v(out) v(vref) v(done)
 
 * calibration time

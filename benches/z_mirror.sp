@@ -1,6 +1,7 @@
 * z_mirror.sp    phase margin of both Z mirror loops, broken at zsp and zsn
 * ----------------------------------------------------------------------------
 .include spice/tinyshunt.spice
+.option klu
 
 * supply through a bond wire
 vsupply supply 0 {vdd}
