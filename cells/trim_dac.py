@@ -18,7 +18,7 @@ uw, ul, cw, cl = P["us_w"], P["us_l"], P["uc_w"], P["uc_l"]
 # bias diode, three units
 s.text(0, -300, "Bias diode")
 s.fet("pfet_01v8", "MD", 0, -150, uw * 3, ul, 3, D="dn", G="ibp", S="vdd", B="vdd",
-      note="three unit fingers for 0.8 uA units, so RX low at ff_cold still spans 19 mV")
+      note="three unit fingers, each unit a third of the reference, 0.62 uA at tt")
 s.fet("pfet_01v8_lvt", "MDC", 0, 150, cw * 3, cl, 3, D="ibp", G="ibp", S="dn", B="vdd",
       note="lvt cascode, Vth step sets dn")
 
