@@ -21,7 +21,7 @@ CONFIGS = [
         "comparator_offset",
         "trim_lsb_pos", "trim_lsb_neg", "trim_span_pos", "trim_span_neg", "past_span_done_pos",
         "past_span_done_neg", "past_span_code_pos", "past_span_code_neg", "model_gain", "logic_bench",
-        "logic_reset", "logic_abort_overlap", "logic_abort_unknown", "flow_route", "flow_setup_slow",
+        "logic_reset", "logic_abort_overlap", "logic_abort_unknown", "abort_overlap", "flow_route", "flow_setup_slow",
         "flow_hold_slow", "flow_setup_fast", "flow_hold_fast", "cmrr_dc_stretch", "noise_in"]),
     ("signoff/fdccii.toml", ["copy_error"]),
     ("signoff/subtractor.toml", ["sub_gain_error"]),
