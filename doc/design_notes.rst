@@ -169,27 +169,27 @@ corner named.
    negative current. The source now sits at vdd for the operating point and
    is altered to the ramp before the transient.
 
-1.26  Wilson loops with Z capacitors alone
-   The first Wilson mirrors (48/4 pairs, 32/1 followers, 160/2 cascodes)
+1.26  Z mirror loops with Z capacitors alone
+   The first Z mirrors (48/4 pairs, 32/1 followers, 160/2 cascodes)
    with 2 pF from each Z to vss had 17.5 degrees of margin at ff_cold with
-   +40 mV and 24.8 degrees at ss_hot (wilson bench, schematic). The 5 uA
+   +40 mV and 24.8 degrees at ss_hot (z_mirror bench, schematic). The 5 uA
    level shift drives about 2.3 pF of matched gates, a second pole near
    7 MHz, while the pair crosses near 45 MHz over the Z capacitance. Larger
    Z capacitors helped little (8 pF gave 37.8 degrees). A 5 pF MIM capacitor
    from each sense input to the matched gates (CLP, CLN) now leads the
    level shift.
 
-1.27  Light-side margin lost to the Wilson cascodes
+1.27  Light-side margin lost to the Z mirror cascodes
    With the phase-lead capacitor and the 160/2 cascodes, the lightly loaded side
    (about 7 uA at ff_cold) kept only 38.8 degrees. The cascode's 1.8 pF at
    0.2 mS put a pole near 16 MHz. The cascodes are now 80/1, which with 5 pF
-   gives at least 58.1 degrees over the 24 runs of the wilson row
+   gives at least 58.1 degrees over the 24 runs of the z_mirror_pm row
    (schematic).
 
-1.28  Wilson margin misread by voltage injection
+1.28  Z mirror margin misread by voltage injection
    Once the phase-lead capacitor loads the sense input, it is no longer a bare
    gate, and a single voltage injection read 117.8 degrees where the loop
-   had 72.0. The wilson bench now combines a voltage and a current injection
+   had 72.0. The z_mirror bench now combines a voltage and a current injection
    at the break (double injection), which holds whatever the loading.
 
 1.29  Z too high with a standard-threshold pair
@@ -248,7 +248,7 @@ corner named.
 
 1.36  Copy gain judged at the old Z level
    The copy-gain bench first held Z at 0.9 V, the level of the cascode
-   mirrors that the Wilson mirrors replaced, while Z now rests at 1.04 to
+   mirrors that the Z mirrors replaced, while Z now rests at 1.04 to
    1.15 V. The bench now holds Z at 1.05 V. The worst copy error of its row
    moved from 0.770% to 0.743% (10 samples at ss_cold), and with Z at 1.22 V,
    the full-scale level at ss_cold, it was 0.663%.
@@ -256,7 +256,7 @@ corner named.
 2  Crossings of the ranges
 --------------------------
 
-`make crossings` ran the whole amplifier's ac, whole, loop and wilson
+`make crossings` ran the whole amplifier's ac, whole, loop and z_mirror
 benches and each block's own shortest bench (fdccii copy gain, subtractor
 current gain, gain_res ratio, comparator offset), without mismatch, at six
 points outside the corners of the specification. fdccii, subtractor and
@@ -274,7 +274,7 @@ point. The table gives the worst figure at each point.
      - Whole-circuit gain (V/V)
      - Offset after calibration (mV)
      - Follower margin (deg)
-     - Wilson margin (deg)
+     - Z mirror margin (deg)
      - Subtractor gain error (%)
      - Comparator offset at out (mV)
    * - ss, 1.71 V, -20 C, passives high
@@ -358,21 +358,30 @@ degrees against the 45 of the row.
 ---------------------------
 
 3.1  Z mirrors of the subtractor
-   Each Z node feeds a wide-swing Wilson mirror. An lvt NMOS follower of
-   5 uA (MNPF, MNNF) shifts Z down onto the gates of the matched pair, and
-   the input and output cascodes sit on one bias, so the pair runs at equal
-   Vds. The loop is closed from Z through the follower and the input device
-   back to Z. Three figures differ from the plan. Z sits at 1.04 to 1.15 V
-   at rest and reaches 1.217 V at ss_cold with the largest current, against
-   the plan's 0.95 to 1.02 V. The conveyor's Z copy, not the trim DAC, is
-   then the lowest ceiling, and it loses about 0.45% there. The pair's drain
-   level falls to 0.245 V at ff_cold with 73 uA, below the planned 0.30 V,
-   and still 0.10 V above its Vdsat. Each Wilson needs a 5 pF phase-lead capacitor
-   as well as the 2 pF at Z (note 1.26). The Wilson sense inputs zsp and zsn
-   are subtractor ports, tied to zp and zn at the top level like the
-   conveyor's sp and sn, so the wilson bench can break both loops. With Z
-   above about 1.1 V the trim DAC's unit cascodes run in triode, but the
-   unit devices keep 0.27 V of room and the unit current moves by under
+   The specification names Wilson mirrors. Each Z node feeds a level-shifted
+   cascode mirror instead. An lvt NMOS follower of 5 uA (MNPF, MNNF) shifts
+   Z down onto the gates of the matched pair, and the input and output
+   cascodes sit on one bias, so the pair runs at equal Vds. The loop is
+   closed from Z through the follower and the input device back to Z. The
+   output current flows through no device of that loop, so the mirror is
+   not a Wilson, and the bench and row that hold its margin are named
+   z_mirror and z_mirror_pm. A true Wilson puts its output device on the
+   gate node of its pair, so out would need the pair's Vgs plus the output
+   device's Vdsat. With -40 mV at the input, that is 0.64 to 0.68 V over
+   the five corners (operating points on the schematic, 47 to 54 uA in the
+   Z- mirror, commit 06938ab), against the 0.5 V low end of out.
+
+   Three figures differ from the plan. Z sits at 1.04 to 1.15 V at rest and
+   reaches 1.217 V at ss_cold with the largest current, against the plan's
+   0.95 to 1.02 V. The conveyor's Z copy, not the trim DAC, is then the
+   lowest ceiling, and it loses about 0.45% there. The pair's drain level
+   falls to 0.245 V at ff_cold with 73 uA, below the planned 0.30 V, and
+   still 0.10 V above its Vdsat. Each mirror needs a 5 pF phase-lead
+   capacitor as well as the 2 pF at Z (note 1.26). The mirror sense inputs
+   zsp and zsn are subtractor ports, tied to zp and zn at the top level like
+   the conveyor's sp and sn, so the z_mirror bench can break both loops.
+   With Z above about 1.1 V the trim DAC's unit cascodes run in triode, but
+   the unit devices keep 0.27 V of room and the unit current moves by under
    0.5% up to Z = 1.40 V at ss_cold.
 
 3.2  Bias pins of the subtractor
@@ -596,6 +605,30 @@ larger units keep their room below Z.
    On the new RTL it counts none on either.
    The planted fault conn_from_flop, which takes conn from the isolated flop
    alone again, is caught by logic_abort_overlap.
+
+6.2  Switch overlap in the analog drivers
+   The break-before-make of note 6.1 held in the RTL and the gate netlist
+   only. An abort raises conn and drops zero on the same edge, and behind
+   the kit buffers the two switch gates of input_switch were above half the
+   supply together for 28.8 ps at tt and 40.4 ps at ss_cold (NMOS gates
+   alone). Counting the PMOS halves, whose gates sat one inverter behind,
+   the abort bench read an overlap of 99.5 ps at tt and 119.3 ps at
+   ss_cold on the old cell. The switch drivers now hold the order
+   themselves. The PMOS gate of each switch is a NAND of its request and a
+   permit, its NMOS gate is the inverse, and the permit given to the other
+   switch is one more inverter, so it rises only after both halves have
+   turned off. The abort bench (benches/abort.sp) asserts rst_n in the bit 2
+   cycle of the search on the whole circuit and takes the order from the
+   interpolated crossings of the four gates. It reads a gap of 113.7 ps at
+   tt and 149.7 ps at ss_cold, and the row abort_overlap holds the overlap
+   at zero. The two gates never latch each other, because the logic never
+   raises conn and zero together.
+
+6.3  Crossing times rounded to 10 ps
+   The first abort bench read gaps of exactly 120 and 150 ps. A measured time
+   in a control section keeps seven digits, which is 10 ps at 15 us. Every
+   crossing is now a delay from its own rst_n edge (trig and targ), which
+   gives 113.65 ps at tt.
 
 7  Model fed by measured mismatch
 ---------------------------------
