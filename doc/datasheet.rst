@@ -12,10 +12,10 @@ tinyshunt-amp datasheet
 tinyshunt-amp is a current-mode instrumentation amplifier with a gain of 10
 for the drop across an on-die sense resistor, in the sky130A PDK. An FDCCII
 copies the input difference onto RX (2 kOhm), a current subtractor of two
-wide-swing Wilson mirrors returns the Z difference through RL (10 kOhm) to a
-0.9 V reference, and the gain is 2RL/RX. After every reset the calibration logic trims the input offset with a
-signed 6-bit current DAC at the Z nodes, then reconnects the inputs and
-asserts done. The DAC's unit current comes from vref/3 over a resistor of
+level-shifted cascode mirrors returns the Z difference through RL (10 kOhm)
+to a 0.9 V reference, and the gain is 2RL/RX. After every reset the
+calibration logic trims the input offset with a signed 6-bit current DAC
+at the Z nodes, then reconnects the inputs and asserts done. The DAC's unit current comes from vref/3 over a resistor of
 the same poly as RX, so its input-referred step stays near 0.625 mV at
 every corner.
 
@@ -23,8 +23,18 @@ The conveyor, the subtractor and the gain resistors are drawn, and every
 figure of the amplifier is simulated with their extracted netlists
 (capacitance only). The other leaves are simulated from their schematics
 with junction areas and estimated wire loads. Unless a section says
-otherwise, a figure is the worst over the corners of section 2, both ends of
+otherwise, a figure is the worst over the corners of section 4, both ends of
 the input common-mode range and the mismatch samples of the run named.
+
+The specification names Wilson mirrors for the subtractor. A Wilson puts
+its output device on the gate node of its matched pair, so the Z- side
+would hold out at the pair's Vgs plus a Vdsat or more, 0.64 to 0.68 V over
+the corners with -40 mV at the input (operating points, schematic), above
+the 0.5 V low end of out. Each Z node feeds a cascode mirror instead, whose
+common gate is driven from Z through an lvt source follower. Its matched
+pair runs at equal Vds under cascodes on one bias, its input sits at 0.96
+to 1.19 V with -40 mV at the input, and its local loop keeps the phase
+margin of the z_mirror_pm row.
 
 
 2  Block diagram
@@ -127,6 +137,14 @@ and 0.1 ohm, and loads out with 2 pF.
      - 1.89
      - -20
      - low
+   * - ff_hot_low
+     - ff
+     - 1.71
+     - 105
+     - low
+
+The fifth corner, ff_hot_low, is the corner of least bandwidth that the
+ranges allow, and the gain, bandwidth and PSRR rows are held there too.
 
 Two conditions of use apply. vref must be fed from 10 ohm or less, because
 its source resistance adds to RL. rst_n must be released 5 us or more after
@@ -250,7 +268,12 @@ reset, and conn is taken as neither isolated nor zero, so the series
 switches close only after the shunt has opened, whatever the flops' delays.
 The logic's abort test asserts rst_n in every state at five clock phases, on
 the RTL and on the gate netlist with the zero flop slowest out of reset, and
-counts no overlap of conn and zero.
+counts no overlap of conn and zero. Behind the kit buffers conn and zero
+still change together on an abort, so input_switch holds the order itself:
+each switch's gates are driven from a NAND of its request and a permit that
+rises only once both halves of the other switch are off. The abort bench
+asserts rst_n in mid-search on the whole circuit and takes the order from
+the four gate voltages (abort_overlap row).
 
 7  Model records
 ----------------
