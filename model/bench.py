@@ -69,6 +69,8 @@ def main():
             figures[f"sigma_{name}_pct"] = spreads[name] * 100
         figures["sigma_offset_raw_mv"] = spreads["offset_raw"] * 1e3
         figures["mean_offset_raw_mv"] = spreads["offset_raw_mean"] * 1e3
+        figures["sigma_offset_raw_low_mv"] = spreads["offset_raw_low"] * 1e3
+        figures["sigma_offset_raw_high_mv"] = spreads["offset_raw_high"] * 1e3
         figures["sigma_comparator_mv"] = spreads["comparator"] * 1e3
         figures["mean_comparator_mv"] = spreads["comparator_mean"] * 1e3
         for name in ("scale", "w1", "w2", "w4", "w8", "w16", "half"):

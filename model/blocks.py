@@ -83,6 +83,13 @@ def _sweep(plots, raw, vector, frequency=None):
     return plot[vector]
 
 
+def admittance(plots, raw, source, frequency=None):
+    """Admittance of a node that the voltage source holds and drives with 1 V ac."""
+    # ngspice counts a source's current from its plus node through the source,
+    # so the current that the source drives into the node carries a minus sign.
+    return -_sweep(plots, raw, f"i({source})", frequency)
+
+
 def _noise(plots, raw):
     plot = plots[raw][0]
     return np.real(plot.scale), np.real(plot["inoise_spectrum"])
@@ -184,6 +191,7 @@ def collect(plots, vzp, vzn):
     try:
         frequency = np.real(plots["passives_rx.raw"][0].scale)
         sweep = lambda raw, vector: _sweep(plots, raw, vector, frequency)
+        held = lambda raw, source: admittance(plots, raw, source, frequency)
         scalar = lambda raw, vector: _scalar(plots, raw, vector)
 
         p = {"frequency": frequency, "vz_p": vzp, "vz_n": vzn}
@@ -202,7 +210,7 @@ def collect(plots, vzp, vzn):
         p["a_n"] = -sweep("subtractor_zn.raw", "i(vout)")
         p["y_sub_p"] = 1 / sweep("subtractor_zp.raw", "v(zp)")
         p["y_sub_n"] = 1 / sweep("subtractor_zn.raw", "v(zn)")
-        p["y_out"] = -sweep("subtractor_out.raw", "i(vout)")
+        p["y_out"] = held("subtractor_out.raw", "vout")
         p["i_out_quiet"] = scalar("subtractor_op.raw", "i(vout)")
         p["sub_supply_out"] = sweep("subtractor_supply.raw", "i(vout)")
         p["sub_supply_zp"] = sweep("subtractor_supply.raw", "v(zp)")
@@ -216,8 +224,8 @@ def collect(plots, vzp, vzn):
         p["vx_cm"] = sweep("follower_cm.raw", "v(xp)") - sweep("follower_cm.raw", "v(xn)")
         p["iz_p_cm"] = sweep("follower_cm.raw", "i(vzp)")
         p["iz_n_cm"] = sweep("follower_cm.raw", "i(vzn)")
-        p["y_fd_p"] = sweep("follower_yzp.raw", "i(vzp)")
-        p["y_fd_n"] = sweep("follower_yzn.raw", "i(vzn)")
+        p["y_fd_p"] = held("follower_yzp.raw", "vzp")
+        p["y_fd_n"] = held("follower_yzn.raw", "vzn")
         p["fd_supply_p"] = sweep("follower_supply.raw", "i(vzp)")
         p["fd_supply_n"] = sweep("follower_supply.raw", "i(vzn)")
         p["iz_p_quiet"] = scalar("follower_op.raw", "i(vzp)")
@@ -228,8 +236,8 @@ def collect(plots, vzp, vzn):
         for name in DAC_CODES:
             p[f"dac_{name}_p"] = scalar(f"dac_{name}.raw", "i(vzp)")
             p[f"dac_{name}_n"] = scalar(f"dac_{name}.raw", "i(vzn)")
-        p["y_dac_p"] = sweep("dac_yzp.raw", "i(vzp)")
-        p["y_dac_n"] = sweep("dac_yzn.raw", "i(vzn)")
+        p["y_dac_p"] = held("dac_yzp.raw", "vzp")
+        p["y_dac_n"] = held("dac_yzn.raw", "vzn")
         for name in ("zero", "full"):
             p[f"dac_{name}_supply_p"] = sweep(f"dac_{name}_supply.raw", "i(vzp)")
             p[f"dac_{name}_supply_n"] = sweep(f"dac_{name}_supply.raw", "i(vzn)")

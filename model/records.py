@@ -97,6 +97,9 @@ def main(arguments):
         lines.append(f"| {label} | {unit} | {planned} | {measured} |")
     means = " | ".join(f"{spreads[corner]['offset_raw_mean'] * 1e3:.3f}" for corner in corners)
     lines.append(f"| raw offset, mean of the copies | mV | | {means} |")
+    bounds = " | ".join(f"{spreads[corner]['offset_raw_low'] * 1e3:.3f} to {spreads[corner]['offset_raw_high'] * 1e3:.3f}"
+                        for corner in corners)
+    lines.append(f"| raw offset sigma, 95% interval | mV | | {bounds} |")
     means = " | ".join(f"{spreads[corner]['comparator_mean'] * 1e3:.3f}" for corner in corners)
     lines.append(f"| comparator trip point, mean | mV | | {means} |")
     lines.append("")

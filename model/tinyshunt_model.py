@@ -3,6 +3,7 @@
 # ============================================================================
 import numpy as np
 from scipy.integrate import trapezoid
+from scipy.stats import chi2
 
 BOLTZMANN = 1.380649e-23
 
@@ -236,11 +237,24 @@ def relative_sigma(values):
     return float(np.std(values, ddof=1) / abs(np.mean(values)))
 
 
+def sigma_interval(values, level=0.95):
+    """Two-sided interval of a normal sigma from the sample's own sigma."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ModelError("an interval needs at least two finite values")
+    sigma = np.std(values, ddof=1)
+    freedom = values.size - 1
+    tail = (1 - level) / 2
+    return (float(sigma * np.sqrt(freedom / chi2.ppf(1 - tail, freedom))),
+            float(sigma * np.sqrt(freedom / chi2.ppf(tail, freedom))))
+
+
 def mismatch_spreads(model):
     """Spreads of the mismatch copies that the model bench simulated at this corner."""
     p = model.p
     try:
         offsets = model.copy_offsets()
+        low, high = sigma_interval(offsets)
         comparator = np.asarray(p["mm_comparator"], dtype=float)
         spreads = {
             "copy_p":          relative_sigma(p["mm_copy_p"]),
@@ -250,6 +264,8 @@ def mismatch_spreads(model):
             "ratio_rl_rx":     relative_sigma(np.asarray(p["mm_rl"]) / np.asarray(p["mm_rx"])),
             "offset_raw":      float(np.std(offsets, ddof=1)),
             "offset_raw_mean": float(np.mean(offsets)),
+            "offset_raw_low":  low,
+            "offset_raw_high": high,
             "comparator":      float(np.std(comparator, ddof=1)),
             "comparator_mean": float(np.mean(comparator)),
         }

@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "blocks"))
 import make_mismatch  # noqa: E402
 from model.ngspice import SimulationError, block_deck, mismatch_header, substitute_params  # noqa: E402
 from model.tinyshunt_model import (ModelError, TinyshuntModel, calibration_yield, mismatch_spreads,  # noqa: E402
-                                   relative_sigma)
+                                   relative_sigma, sigma_interval)
 from test_model import RX, UNIT, ideal_parameters  # noqa: E402
 
 LSB = UNIT * RX / 2
@@ -144,11 +144,27 @@ def test_spreads_from_known_copies():
     assert result["subtractor_n"] == pytest.approx(0.002, rel=1e-9)
     assert result["ratio_rl_rx"] == pytest.approx(0.001, rel=1e-9)
     assert result["offset_raw"] == pytest.approx(2e-3, rel=1e-6)
+    assert result["offset_raw_low"] == pytest.approx(2e-3 * 0.79641, rel=1e-4)
+    assert result["offset_raw_high"] == pytest.approx(2e-3 * 1.34432, rel=1e-4)
     assert result["comparator"] == pytest.approx(1e-3, rel=1e-9)
     assert result["comparator_mean"] == pytest.approx(0.5e-3, rel=1e-9)
     assert result["dac_scale"] == pytest.approx(0.03, rel=1e-9)
     assert result["dac_w16"] == pytest.approx(0.0, abs=1e-12)
     assert result["dac_half"] == pytest.approx(0.02, rel=1e-9)
+
+
+# chi-square bounds of a sigma at 95%: 16 samples, and one sample
+@pytest.mark.parametrize("count, low, high", [(16, 0.73870, 1.54769)])
+def test_sigma_interval_known_answer(count, low, high):
+    values = np.linspace(-1, 1, count)
+    values = 3e-3 * values / np.std(values, ddof=1)
+    assert sigma_interval(values) == pytest.approx((3e-3 * low, 3e-3 * high), rel=1e-4)
+
+
+@pytest.mark.parametrize("values", [[1e-3], [1e-3, np.nan, 2e-3]])
+def test_sigma_interval_bad_input_fails(values):
+    with pytest.raises(ModelError):
+        sigma_interval(values)
 
 
 def test_copy_offset_sign_follows_z_current():

@@ -118,6 +118,17 @@ def test_ideal_gain():
     assert abs(model.gain()[0]) == pytest.approx(2 * (RL + RFEED) / RX, rel=1e-9)
 
 
+def test_conveyor_admittance_divides_z_current():
+    # A conveyor Z port of a third of the subtractor's input admittance keeps
+    # a quarter of every Z current from the subtractor.
+    p = ideal_parameters()
+    p["y_fd_p"] = p["y_sub_p"] / 3
+    p["y_fd_n"] = p["y_sub_n"] / 3
+    model = TinyshuntModel(p)
+    assert abs(model.gain()[0]) == pytest.approx(0.75 * 2 * (RL + RFEED) / RX, rel=1e-9)
+    assert model.offset() == pytest.approx(1e-9 * RX / 2, rel=1e-9)
+
+
 def test_ideal_lsb_and_half_step():
     model = TinyshuntModel(ideal_parameters())
     assert model.lsb() == pytest.approx(UNIT * RX / 2, rel=1e-9)

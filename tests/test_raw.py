@@ -12,6 +12,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from model.blocks import admittance  # noqa: E402
 from model.raw import RawError, read_plot, read_raw  # noqa: E402
 
 DECK      = os.path.join(ROOT, "tests", "cases", "raw_cases.sp")
@@ -77,6 +78,13 @@ def test_ac_response(cases, name):
     assert frequency.size == 41
     assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(10e6)
     assert np.allclose(plot["v(out)"], response(frequency), rtol=1e-9, atol=0)
+
+
+def test_admittance_of_a_held_node(cases):
+    plots = {"ac_held.raw": read_raw(str(cases / "ac_held.raw"))}
+    frequency = np.real(plots["ac_held.raw"][0].scale)
+    expected = 1e-6 + 2j * np.pi * frequency * 1e-12
+    assert np.allclose(admittance(plots, "ac_held.raw", "v2"), expected, rtol=1e-9, atol=0)
 
 
 def test_noise_density(cases):
