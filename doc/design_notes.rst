@@ -775,19 +775,66 @@ source.
    full-scale spread fell from 2.8 to 3.6% on commit 2b27ee9, when the
    bias cell's MN6 sank the DAC's current, to 0.81 to 0.93% with the V/R
    reference. The raw offset reads 2.23 to 2.31 mV, below the plan's 3 mV.
-   On commit 2b27ee9 the same decks gave 1.66 to 1.70 mV. The copies draw
-   other samples now, because the bias cell in each copy holds more devices
-   ahead of the others, and the two estimates at tt (1.67 and 2.26 mV) each
-   lie just outside the other's 95% interval for 30 copies. No cause other
-   than the draw was looked for. One whole-circuit run at tt with 4 mismatch
-   samples (commit bfffa4d, extracted core) printed offset_before of 1.11,
-   -2.25, 0.21 and 3.90 mV at vcm 0.7 V, a sigma of 2.54 mV whose 95%
-   interval from 4 samples is 1.4 to 9.5 mV, and both model figures lie
-   inside it. On commit 8a54dc0 the whole bench at tt, vcm 0.7 V, with 8
-   samples (`signoff sim signoff/tinyshunt.toml whole --corner tt --samples 8
-   --at vcm=0.7`) printed offset_before from -1.52 to +0.92 mV, a sigma of
-   0.91 mV whose 95% interval is 0.60 to 1.86 mV. The model's 2.26 mV lies
-   above it. The disagreement is not resolved. Because the model's raw
-   offset is the larger, it spends more of the trim range than the
-   transistors do, and the residual after calibration does not depend on it
-   inside the span.
+
+7.7  Raw offset of the model against the whole circuit
+   The 32 whole-circuit rows of the run of 8a54dc0 printed +0.29 to
+   +1.02 mV, and 8 samples at tt gave a sigma of 0.91 mV, against the
+   model's 2.26 mV. The 32 rows hold only four draws, since every corner and
+   vcm repeats samples 1 to 4. The table gives the input-referred sigma at
+   tt, vcm 0.7 V, with its 95% interval, all on the extracted core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Source
+        - Commit
+        - Samples
+        - Sigma (mV)
+        - 95% interval (mV)
+      * - whole bench, offset_before
+        - 30f60ce
+        - 16
+        - 2.19
+        - 1.62 to 3.39
+      * - whole circuit at DC, zero state
+        - 30f60ce
+        - 60
+        - 2.04
+        - 1.73 to 2.49
+      * - model, mismatch copies
+        - 45b08a2
+        - 30
+        - 2.26
+        - 1.80 to 3.04
+      * - model decks, seeds of 40 runs
+        - 30f60ce
+        - 120
+        - 1.93
+        - 1.71 to 2.21
+      * - whole circuit at DC, zero state
+        - 8a54dc0
+        - 60
+        - 1.67
+        - 1.41 to 2.04
+
+   The whole bench ran as `signoff sim signoff/tinyshunt.toml whole --corner
+   tt --samples 16 --at vcm=0.7`. A DC deck in the netlist order of whole.sp
+   draws the same values as the whole bench, and its offsets match
+   offset_before within 0.04 mV. The model's offset equation, fed the
+   follower, subtractor and DAC currents taken inside that same circuit,
+   gives its offset within 0.01 mV rms over 60 samples. So the model is
+   right, and the 0.91 mV was a low draw: the DC deck repeats those 8 values
+   on 8a54dc0, and 60 samples there give 1.67 mV. Since 26a2f4b the input
+   switch holds 22 devices ahead of the conveyor, so every sample number
+   draws other values. The model bench now prints the 95% interval of the
+   raw offset sigma beside it, so that a single 30-copy figure is not read
+   as exact.
+
+7.8  Z admittances read with the wrong sign
+   The admittances of the conveyor's and the DAC's Z ports were read as the
+   current of the holding source, which ngspice counts from its plus node
+   through the source, so they came out negative. A DC step of 10 mV on the
+   follower deck gives +30 nS. They are now read as the current that the
+   source drives into the node. The model's gain moved from 0.0154% to
+   0.0004% of the transistors at tt (model bench, commit 45b08a2), and the
+   raw offset sigma did not change.
