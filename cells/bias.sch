@@ -20,57 +20,57 @@ C {devices/opin.sym} -400 -210 0 0 {name=p10 lab=ibn_cmp}
 C {devices/iopin.sym} -400 -180 0 0 {name=p11 lab=dac_force}
 C {devices/iopin.sym} -400 -150 0 0 {name=p12 lab=dac_sense}
 T {NMOS reference, 10 uA in two units} 0 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=6 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {unit 4/2, 5 uA near 0.2 V overdrive} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN2 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {unit 12/6, 5 uA near 0.2 V overdrive, 72 um2 so that ibn_fd holds the follower bandwidth} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN2 L=6 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 lab=ibias}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ibias}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
 T {second reference unit} 340 -60 0 0 0.2 0.2 {}
 T {NMOS sinks} 0 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN3 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN3 L=6 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l9 lab=pbias}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=ibias}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l12 lab=vss}
 T {5 uA into the PMOS reference} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MN4 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MN4 L=6 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 1 {name=l13 lab=ibp_fd}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l14 lab=ibias}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l16 lab=vss}
 T {5 uA from the fdccii PMOS diode} 340 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MN5 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MN5 L=6 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l17 lab=ibp_sub}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l18 lab=ibias}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l20 lab=vss}
 T {5 uA from the subtractor PMOS diode} 640 340 0 0 0.2 0.2 {}
 T {PMOS reference and sources} 0 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP1 L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP1 L=6 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l26 lab=pbias}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l27 lab=pbias}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l28 lab=vdd}
-T {single diode, Vsg near 1.1 V at ss_cold} 40 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MP2 L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {single diode, 144 um2, Vsg near 1.3 V at ss_cold} 40 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=MP2 L=6 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 770 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l30 lab=pbias}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l31 lab=ibn_fd}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l32 lab=vdd}
 T {5 uA into the fdccii NMOS diode} 340 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MP3 L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MP3 L=6 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l34 lab=pbias}
 C {devices/lab_pin.sym} 620 830 0 1 {name=l35 lab=ibn_sub}
 C {devices/lab_pin.sym} 620 800 0 1 {name=l36 lab=vdd}
 T {5 uA into the subtractor NMOS diode} 640 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=MP4 L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=MP4 L=6 W=24 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 770 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l38 lab=pbias}
 C {devices/lab_pin.sym} 920 830 0 1 {name=l39 lab=ibn_cmp}
@@ -117,12 +117,12 @@ C {devices/lab_pin.sym} 1600 1170 0 1 {name=l74 lab=rt4}
 C {devices/lab_pin.sym} 1600 1230 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l76 lab=vss}
 T {OTA, PMOS input} 0 1420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MP5 L=2 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MP5 L=6 W=5.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l78 lab=pbias}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l79 lab=tail}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l80 lab=vdd}
-T {tail near 1.2 uA, narrow for the small copy} 40 1540 0 0 0.2 0.2 {}
+T {tail near 1.2 uA, L 6 like MP1} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=MP6 L=2 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1570 0 1 {name=l81 lab=tail}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l82 lab=dref}

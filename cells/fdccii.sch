@@ -182,13 +182,13 @@ C {devices/lab_pin.sym} 1340 0 0 0 {name=l102 sig_type=std_logic lab=mirror_p}
 C {devices/lab_pin.sym} 1380 30 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 0 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {matches M10} 1400 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=M12_p L=3.5 W=31.2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=M12_p L=3.5 W=20.4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l105 sig_type=std_logic lab=xtop_p}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l106 sig_type=std_logic lab=drive_p}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {X pull-up, 109 um2 at gm/Id 9 or less, L 3.5 holds drive under the M7 and M27 limit near cut-off} 1740 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M13_p L=3.5 W=31.2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {X pull-up, 71 um2 at gm/Id 8 or less, W/L 5.8 holds drive under the M7 and M27 limit near cut-off with a light drive load} 1740 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M13_p L=3.5 W=20.4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l109 sig_type=std_logic lab=ztop_p}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l110 sig_type=std_logic lab=drive_p}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l111 sig_type=std_logic lab=vdd}
@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l134 sig_type=std_logic lab=ncasc}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l135 sig_type=std_logic lab=zbot_p}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {Z cascode, holds M17 at the Vds of M16} 40 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 600 0 0 {name=M20_p L=3.5 W=7.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 600 0 0 {name=M20_p L=3.5 W=5.1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 630 0 1 {name=l137 sig_type=std_logic lab=sense_p}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l138 sig_type=std_logic lab=drive_p}
 C {devices/lab_pin.sym} 360 570 0 1 {name=l139 sig_type=std_logic lab=vdd}
@@ -353,13 +353,13 @@ C {devices/lab_pin.sym} 1340 1500 0 0 {name=l214 sig_type=std_logic lab=mirror_n
 C {devices/lab_pin.sym} 1380 1530 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 1500 0 1 {name=l216 sig_type=std_logic lab=vss}
 T {matches M10} 1400 1545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1500 0 0 {name=M12_n L=3.5 W=31.2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1500 0 0 {name=M12_n L=3.5 W=20.4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1530 0 1 {name=l217 sig_type=std_logic lab=xtop_n}
 C {devices/lab_pin.sym} 1680 1500 0 0 {name=l218 sig_type=std_logic lab=drive_n}
 C {devices/lab_pin.sym} 1720 1470 0 1 {name=l219 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 1500 0 1 {name=l220 sig_type=std_logic lab=vdd}
-T {X pull-up, 109 um2 at gm/Id 9 or less, L 3.5 holds drive under the M7 and M27 limit near cut-off} 1740 1545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=M13_n L=3.5 W=31.2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {X pull-up, 71 um2 at gm/Id 8 or less, W/L 5.8 holds drive under the M7 and M27 limit near cut-off with a light drive load} 1740 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=M13_n L=3.5 W=20.4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l221 sig_type=std_logic lab=ztop_n}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l222 sig_type=std_logic lab=drive_n}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l223 sig_type=std_logic lab=vdd}
@@ -401,7 +401,7 @@ C {devices/lab_pin.sym} -20 2100 0 0 {name=l246 sig_type=std_logic lab=ncasc}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l247 sig_type=std_logic lab=zbot_n}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=l248 sig_type=std_logic lab=vss}
 T {Z cascode, holds M17 at the Vds of M16} 40 2145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 2100 0 0 {name=M20_n L=3.5 W=7.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 2100 0 0 {name=M20_n L=3.5 W=5.1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 2130 0 1 {name=l249 sig_type=std_logic lab=sense_n}
 C {devices/lab_pin.sym} 320 2100 0 0 {name=l250 sig_type=std_logic lab=drive_n}
 C {devices/lab_pin.sym} 360 2070 0 1 {name=l251 sig_type=std_logic lab=vdd}
