@@ -156,7 +156,8 @@ corner named.
 1.23  Larger copies for matching
    Copies of 170 um2 (PMOS) and 70 um2 (NMOS) cut the differential bandwidth
    by 22% and left 46 degrees of common-mode margin at ff_cold, so they were
-   not taken. The copies stay near 109 and 50 um2.
+   not taken. The copies stay near 109 and 50 um2. The pull-up copies went
+   to 71 um2 later, for bandwidth at ff_hot_low (note 1.37).
 
 1.24  Translinear stack out of room at ss_cold
    Once the copies were shortened, the class-AB stack rose and left MB7 only
@@ -252,6 +253,32 @@ corner named.
    1.15 V. The bench now holds Z at 1.05 V. The worst copy error of its row
    moved from 0.770% to 0.743% (10 samples at ss_cold), and with Z at 1.22 V,
    the full-scale level at ss_cold, it was 0.663%.
+
+1.37  Bandwidth set by the bias cell's mismatch
+   With the fifth corner, ff_hot_low, bw_3db read 2.015 MHz for sample 1 at
+   vcm 0.7 V, and mismatch spread the 20 values at that corner from 2.015 to
+   2.589 MHz, around a nominal 2.30 MHz. Setting back the mismatch of one
+   group of devices at a time in sample 1 moved the bandwidth to 2.271 MHz
+   for the bias cell and by 0.03 MHz or less for every other group, the
+   class-AB loop included. The bias cell's 4/2 and 8/2 mirror units set
+   ibn_fd, which fell by 6.7% in that sample, and with it the conveyor's
+   tails and the pair gm. The units are now 12/6 and 24/6, nine times the
+   area at the same W/L, which cuts that spread about three times. Alone
+   they gave 2.199 MHz worst, so the nominal crossing was raised as well.
+   At ff_hot_low the low RX leaves the X stage little gain, and the gates of
+   M12 and M13 were 1.10 pF of the 1.30 pF on the drive node. The pull-up
+   and its copy went from 31.2/3.5 to 20.4/3.5 and the sense device M20 with
+   them, which raised the nominal bandwidth there from 2.30 to 2.52 MHz and
+   the worst with mismatch to 2.401 MHz (commit cb694fa, 10 samples at each
+   corner and vcm). Wider compensation caps reached the same bandwidth but
+   took the differential margin at ss_cold to 48 to 51 degrees, and are
+   recorded in doc/attempts.
+
+1.38  Trim reference tail starved by a scaled copy
+   Scaling the OTA tail MP5 of the trim reference with MP1, from 1.2/2 to
+   3.6/6, dropped the tail from 1.19 to 0.885 uA at ss_cold. The narrow old
+   device had carried 24% of MP1's current through the narrow-width effect,
+   not the 15% of its W/L. MP5 is 5.2/6, which gives 1.18 uA.
 
 2  Crossings of the ranges
 --------------------------
@@ -352,7 +379,9 @@ degrees against the 45 of the row.
    the floor current and holds drive lower, and a shorter MB13 raises pfold
    by about 45 mV. The gain there is now 9.83 to 9.87. The price is bandwidth:
    the worst of the corners fell from 4.15 to 2.97 MHz, and 2.30 MHz at this
-   crossing. A pull-up of L 5.2 gave 9.92 but only 1.53 MHz there.
+   crossing. A pull-up of L 5.2 gave 9.92 but only 1.53 MHz there. The
+   pull-up is now 20.4/3.5 (note 1.37), which holds drive lower again and
+   gives 9.87 to 9.93 there with the bandwidth back above 2.4 MHz.
 
 3  Departures from the plan
 ---------------------------
@@ -388,7 +417,8 @@ degrees against the 45 of the row.
    The subtractor's ibp pin sits 0.35 V below its PMOS diode gate and its ibn
    pin 0.3 V above its NMOS diode, because resistor drops in those branches
    set the cascode gates. The bias block's 5 uA sink must therefore work down
-   to 0.55 V (ss_cold) and its source up to 0.95 V, which its L 2 devices do.
+   to 0.55 V (ss_cold) and its source up to 0.95 V, which its 12/6 and
+   24/6 units do with 0.30 V to spare at ss_cold.
 
 3.3  Layout of the drawn cells
    fdccii and subtractor are rows of units from the kit's generator, each

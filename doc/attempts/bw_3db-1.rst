@@ -19,4 +19,5 @@ own X, C10 from the other X). Block and whole-amplifier runs on the schematic
 gave 3.8 to 5.5 MHz over the four corners and both ends of vcm, and the whole
 signoff run of commit 05050b4 gave 4.15 MHz worst with mismatch. The row has
 been met since. A later change for a crossing of the ranges (design notes,
-2.1) lowered the worst figure to 2.97 MHz (run of commit d464050).
+2.1) lowered the worst figure to 2.97 MHz (run of commit d464050), and the
+fifth corner, ff_hot_low, took it to 2.015 MHz (attempts 2 to 4).
