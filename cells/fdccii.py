@@ -11,7 +11,7 @@ import sys
 PORTS = [("io", "vdd"), ("io", "vss"), ("in", "yp"), ("in", "yn"), ("io", "xp"), ("io", "xn"),
          ("in", "sp"), ("in", "sn"), ("out", "zp"), ("out", "zn"), ("in", "ibn"), ("in", "ibp")]
 
-N, NL, P = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"
+N, NL, P, PS = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt", "pfet_01v8"
 
 # (name, model, (W, L, nf), "D G S B" or "c0 c1", note)
 BIAS = [
@@ -23,6 +23,12 @@ BIAS = [
     ("MB11", N, (30, 6, 2), "pfold ibn vss vss", "1.25 uA sink for the pfold branch"),
     ("MB12", P, (13, 2, 2), "pfold pfold fstack vdd", "pfold diode at the current density of M7"),
     ("MB13", P, (1.5, 2.8, 1), "fstack pfold vdd vdd", "triode, sets the Vsd of M4 and M5, short to leave M7 room at ff and 105 C"),
+    ("MB14", P, (20, 4, 2), "nsink ibp vdd vdd", "1.3 uA into the nsink diode, a copy of MB5"),
+    ("MB15", N, (5, 2, 1), "nsink nsink vss vss", "small diode, so psource and preturn start with ibp, not after the L 6 ibn line"),
+    ("MB16", N, (15, 2, 3), "psource nsink vss vss", "4 uA sink for the psource diode"),
+    ("MB17", P, (110, 8, 5), "psource psource vdd vdd", "psource diode at the current density of M4"),
+    ("MB18", N, (10, 2, 2), "preturn nsink vss vss", "2.6 uA sink for the preturn diode"),
+    ("MB19", PS, (33, 6, 3), "preturn preturn vdd vdd", "preturn diode at the current density of M26"),
     ("MB5", P, (20, 4, 2), "ncasc ibp vdd vdd", "1.25 uA source for the ncasc diode"),
     ("MB6", N, (0.42, 10, 1), "ncasc ncasc vss vss", "weak diode, Vgs of M18 plus about 0.35 V"),
     ("MB7", P, (50, 4, 5), "class_ab ibp vdd vdd", "3.1 uA into the translinear stack"),
@@ -41,14 +47,14 @@ def side(s, y, sense, x, z, cross):
         ("M1" + t, NL, (80, 0.5, 8), f"fold_s{t} {sense} tail{t} vss", "sense input, lvt, 40 um2 for offset, short L for a small gate load on X"),
         ("M2" + t, NL, (80, 0.5, 8), f"fold_y{t} {y} tail{t} vss", "matches M1"),
         ("M3" + t, N, (336, 6, 28), f"tail{t} ibn vss vss", "13.5 uA tail, L 6 holds the pair gm over common mode"),
-        ("M4" + t, P, (143, 4, 13), f"fold_s{t} ibp vdd vdd", "8.6 uA fold source, L 4 for output resistance"),
-        ("M5" + t, P, (143, 4, 13), f"fold_y{t} ibp vdd vdd", "matches M4"),
+        ("M4" + t, P, (242, 8, 11), f"fold_s{t} psource vdd vdd", "8.7 uA fold source, L 8 at the former W/L halves its mismatch current, lvt for a small Cgd on the fold node"),
+        ("M5" + t, P, (242, 8, 11), f"fold_y{t} psource vdd vdd", "matches M4"),
         ("M6" + t, P, (24, 3, 2), f"mirror{t} pfold fold_s{t} vdd", "fold cascode, L 3 for gain"),
         ("M7" + t, P, (24, 3, 2), f"drive{t} pfold fold_y{t} vdd", "matches M6"),
         ("M8" + t, N, (4, 0.5, 1), f"mirror{t} ncasc mirror_s{t} vss", "wide-swing mirror cascode"),
         ("M9" + t, N, (4, 0.5, 1), f"drive{t} ncasc comp{t} vss", "matches M8"),
-        ("M10" + t, N, (4, 8, 1), f"mirror_s{t} mirror{t} vss vss", "2.5 uA mirror, 32 um2 against the common-mode drift of the offset"),
-        ("M11" + t, N, (4, 8, 1), f"comp{t} mirror{t} vss vss", "matches M10"),
+        ("M10" + t, N, (3, 12, 1), f"mirror_s{t} mirror{t} vss vss", "2 uA mirror, W/L 1/4 for a low gm/Id against the common-mode drift of the offset"),
+        ("M11" + t, N, (3, 12, 1), f"comp{t} mirror{t} vss vss", "matches M10"),
         ("M12" + t, P, (31.2, 3.5, 4), f"xtop{t} drive{t} vdd vdd", "X pull-up, 109 um2 at gm/Id 9 or less, L 3.5 holds drive under the M7 and M27 limit near cut-off"),
         ("M13" + t, P, (31.2, 3.5, 4), f"ztop{t} drive{t} vdd vdd", "Z copy of M12"),
         ("M14" + t, P, (40, 1, 4), f"{x} pcasc xtop{t} vdd", "X cascode, L 1 for output resistance"),
@@ -63,7 +69,7 @@ def side(s, y, sense, x, z, cross):
         ("M23" + t, N, (2, 1, 1), f"pull{t} sense{t} vss vss", "matches M22"),
         ("M24" + t, N, (44, 1, 8), f"drive{t} ncasc buffer{t} vss", "buffer for C1 and C10, gm 1.4 times the pair gm"),
         ("M25" + t, N, (274, 6, 26), f"buffer{t} ibn vss vss", "11 uA buffer bias, W set for the current of M26 at tt"),
-        ("M26" + t, P, (176, 4, 16), f"feed{t} ibp vdd vdd", "returns the buffer current to drive"),
+        ("M26" + t, PS, (143, 6, 13), f"feed{t} preturn vdd vdd", "returns the buffer current to drive, standard Vt and L 6 halve its mismatch current"),
         ("M27" + t, P, (176, 3, 16), f"drive{t} pfold feed{t} vdd", "cascode for M26"),
         ("C1" + t, "cap_mim_m3_1", (39, 39), f"{x} buffer{t}", "3 pF compensation from own X"),
         ("C10" + t, "cap_mim_m3_1", (28, 28), f"{cross} buffer{t}", "1.6 pF from the other X, C1 less C10 acts in differential mode"),

@@ -9,7 +9,7 @@ draw::power_nets {vdd vss}
 # ----------------------------------------------------------------------------
 # tails, buffer sinks and the NMOS bias
 # ----------------------------------------------------------------------------
-draw::row tail_low    {M3_p:14 M3_n:14 MB3:2 MB11:2}
+draw::row tail_low    {M3_p:14 M3_n:14 MB3:2 MB11:2 MB15:1 MB16:3 MB18:2}
 draw::row tail_high   {M3_p:14 M3_n:14 MB6:1}
 draw::row buffer_low  {M25_p:13 M25_n:13 MB1:6}
 draw::row buffer_high {M25_p:13 M25_n:13 MB1:6}
@@ -46,17 +46,19 @@ draw::row signal_p {
     M6_n:1 M7_n:1 M7_n:1 M6_n:1
 }
 
-# Thirteen fingers a side, so the single fingers sit at the centre. The
-# buffer return sources close each row.
+# Eleven fingers a side, the second half mirrors the first with the devices
+# swapped, so each pair shares one centroid. The source diodes and the
+# buffer return sources close each row, the lvt units apart from the
+# standard ones.
 draw::row fold_p {
-    M4_p:2 M5_p:2 M5_p:2 M4_p:2 M4_p:2 M5_p:2 M4_p:1
-    M5_p:1 M5_p:2 M4_p:2 M4_p:2 M5_p:2 M5_p:2 M4_p:2
-    M26_p:8 M26_p:8
+    M4_p:2 M5_p:2 M4_p:2 M5_p:2 M4_p:2 M5_p:1
+    M4_p:1 M5_p:2 M4_p:2 M5_p:2 M4_p:2 M5_p:2
+    MB17:5 gap M26_p:7 M26_p:6
 }
 draw::row fold_n {
-    M4_n:2 M5_n:2 M5_n:2 M4_n:2 M4_n:2 M5_n:2 M4_n:1
-    M5_n:1 M5_n:2 M4_n:2 M4_n:2 M5_n:2 M5_n:2 M4_n:2
-    M26_n:8 M26_n:8
+    M4_n:2 M5_n:2 M4_n:2 M5_n:2 M4_n:2 M5_n:1
+    M4_n:1 M5_n:2 M4_n:2 M5_n:2 M4_n:2 M5_n:2
+    MB14:2 gap M26_n:7 M26_n:6 MB19:3
 }
 
 # ----------------------------------------------------------------------------
