@@ -71,8 +71,8 @@ def side(s, y, sense, x, z, cross):
         ("M25" + t, N, (274, 6, 26), f"buffer{t} ibn vss vss", "11 uA buffer bias, W set for the current of M26 at tt"),
         ("M26" + t, PS, (143, 6, 13), f"feed{t} preturn vdd vdd", "returns the buffer current to drive, standard Vt and L 6 halve its mismatch current"),
         ("M27" + t, P, (176, 3, 16), f"drive{t} pfold feed{t} vdd", "cascode for M26"),
-        ("C1" + t, "cap_mim_m3_1", (39, 39), f"{x} buffer{t}", "3 pF compensation from own X"),
-        ("C10" + t, "cap_mim_m3_1", (28, 28), f"{cross} buffer{t}", "1.6 pF from the other X, C1 less C10 acts in differential mode"),
+        ("C1" + t, "cap_mim_m3_1", (40, 40), f"{x} buffer{t}", "3.2 pF compensation from own X, sized with C10 for loop_pm at ss_cold DM and ff_cold CM"),
+        ("C10" + t, "cap_mim_m3_1", (27, 27), f"{cross} buffer{t}", "1.5 pF from the other X, C1 less C10 acts in differential mode"),
     ]
     return dev
 

@@ -314,14 +314,14 @@ C {devices/lab_pin.sym} 660 900 0 0 {name=l190 sig_type=std_logic lab=pfold}
 C {devices/lab_pin.sym} 700 870 0 1 {name=l191 sig_type=std_logic lab=feed_p}
 C {devices/lab_pin.sym} 700 900 0 1 {name=l192 sig_type=std_logic lab=vdd}
 T {cascode for M26} 720 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 900 0 0 {name=C1_p model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 900 0 0 {name=C1_p model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 870 0 1 {name=l193 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1020 930 0 1 {name=l194 sig_type=std_logic lab=buffer_p}
-T {3 pF compensation from own X} 1060 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 900 0 0 {name=C10_p model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+T {3.2 pF compensation from own X, sized with C10 for loop_pm at ss_cold DM and ff_cold CM} 1060 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 900 0 0 {name=C10_p model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 870 0 1 {name=l195 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1360 930 0 1 {name=l196 sig_type=std_logic lab=buffer_p}
-T {1.6 pF from the other X, C1 less C10 acts in differential mode} 1400 945 0 0 0.2 0.2 {}
+T {1.5 pF from the other X, C1 less C10 acts in differential mode} 1400 945 0 0 0.2 0.2 {}
 T {Follower for yn} 0 1000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=M1_n L=0.5 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l197 sig_type=std_logic lab=fold_s_n}
@@ -485,11 +485,11 @@ C {devices/lab_pin.sym} 660 2400 0 0 {name=l302 sig_type=std_logic lab=pfold}
 C {devices/lab_pin.sym} 700 2370 0 1 {name=l303 sig_type=std_logic lab=feed_n}
 C {devices/lab_pin.sym} 700 2400 0 1 {name=l304 sig_type=std_logic lab=vdd}
 T {cascode for M26} 720 2445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 2400 0 0 {name=C1_n model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 2400 0 0 {name=C1_n model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2370 0 1 {name=l305 sig_type=std_logic lab=xn}
 C {devices/lab_pin.sym} 1020 2430 0 1 {name=l306 sig_type=std_logic lab=buffer_n}
-T {3 pF compensation from own X} 1060 2445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 2400 0 0 {name=C10_n model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+T {3.2 pF compensation from own X, sized with C10 for loop_pm at ss_cold DM and ff_cold CM} 1060 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 2400 0 0 {name=C10_n model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 2370 0 1 {name=l307 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 1360 2430 0 1 {name=l308 sig_type=std_logic lab=buffer_n}
-T {1.6 pF from the other X, C1 less C10 acts in differential mode} 1400 2445 0 0 0.2 0.2 {}
+T {1.5 pF from the other X, C1 less C10 acts in differential mode} 1400 2445 0 0 0.2 0.2 {}
