@@ -38,7 +38,7 @@ margin of the z_mirror_pm row.
 
 
 2  Block diagram
----------------
+----------------
 
 The signal path and the calibration loop are shown below.
 
@@ -165,7 +165,7 @@ those transistors.
 
 .. include:: characteristics.rst
 
-The curves below come from `make plots` on commit 8a54dc0, with the core
+The curves below come from `make plots` on commit 8963e6c, with the core
 extracted. Gain and phase at vcm 0.9 V at every corner are shown first.
 
 .. image:: figures/gain_response.png
@@ -177,7 +177,10 @@ wire, is shown next.
 
 DC CMRR over the input common-mode range is shown for the 10 mismatch
 samples of each corner. Without mismatch it is above 140 dB, so the samples
-set it.
+set it. Thirty samples at each corner of the row give a common-mode
+gain whose mean plus 3 sigma is 70.0 dB of CMRR at ss_cold, the worst
+corner, and 70.9 to 71.2 dB at tt, ss_hot and ff_cold (design notes, note
+8.2, extracted core, commit 8963e6c).
 
 .. image:: figures/cmrr.png
 
@@ -223,7 +226,7 @@ where the logic samples it. The sequence is given in the table below.
      - conn = 1, done = 1, trim and half held until the next reset
 
 The plot below shows the power-up, the calibration and the gain steps of
-the whole-circuit bench at tt, from `make plots` on commit 8a54dc0.
+the whole-circuit bench at tt, from `make plots` on commit 8963e6c.
 
 .. image:: figures/calibration.png
 
@@ -246,22 +249,22 @@ and the LSB between 0.6 and 1.0 mV.
      - LSB (mV)
      - Span (mV)
    * - tt
-     - 0.618 to 0.631
-     - 19.47 or more
+     - 0.611 to 0.636
+     - 19.24 or more
    * - ss_cold
-     - 0.620 to 0.633
-     - 19.53 or more
+     - 0.612 to 0.639
+     - 19.26 or more
    * - ss_hot
-     - 0.619 to 0.631
-     - 19.49 or more
+     - 0.612 to 0.635
+     - 19.27 or more
    * - ff_cold
-     - 0.618 to 0.632
-     - 19.45 or more
+     - 0.611 to 0.636
+     - 19.23 or more
 
 An offset past the span ends the search at full scale toward the null. With
 30 mV of either sign planted after the input short at tt, the code was
 ±31.5 and done rose 11.50 us after reset release. The power after
-calibration is 0.576 mW at tt in the same run.
+calibration is 0.590 mW at tt in the same run.
 
 An abort by rst_n at any point clears zero and isolated from the same
 reset, and conn is taken as neither isolated nor zero, so the series
@@ -279,10 +282,10 @@ the four gate voltages (abort_overlap row).
 ----------------
 
 The Python model takes its parameters from block benches at each corner and
-agrees with the transistors on gain within 0.028% (model_gain row of the run
-of section 5). Its calibration yield rests on mismatch spreads that the model
-bench measures at the same corner, on 30 copies of each block (README,
-section 7). `make yield` on commit 8a54dc0, with the core extracted and the
+agrees with the transistors on gain within 0.0006% (model_gain row of the
+run of section 5). Its calibration yield rests on mismatch spreads that the
+model bench measures at the same corner, on 30 copies of each block (README,
+section 7). `make yield` on commit 8963e6c, with the core extracted and the
 other leaves as schematics, gave the records below from 20,000 model samples
 per corner with the full search and the half unit. The ripple case is 50 mV at
 1 MHz on vdd with 20 mV at 10 kHz on the input.
@@ -301,35 +304,35 @@ per corner with the full search and the half unit. The ripple case is 50 mV at
    * - tt
      - 100.00%
      - 100.00%
-     - 0.591 mV
+     - 0.617 mV
      - 0.47%
-     - -15 to 15
-     - -46.5 dBc
-     - 95 uV
+     - -12 to 12
+     - -49.9 dBc
+     - 63 uV
    * - ss_cold
      - 100.00%
      - 100.00%
-     - 0.558 mV
+     - 0.609 mV
      - 0.55%
-     - -15 to 15
-     - -50.8 dBc
-     - 57 uV
+     - -12 to 12
+     - -59.4 dBc
+     - 21 uV
    * - ss_hot
      - 100.00%
      - 100.00%
-     - 0.621 mV
-     - 0.43%
-     - -15 to 15
-     - -45.0 dBc
-     - 113 uV
+     - 0.616 mV
+     - 0.42%
+     - -12 to 12
+     - -47.7 dBc
+     - 81 uV
    * - ff_cold
      - 100.00%
      - 100.00%
-     - 0.695 mV
+     - 0.610 mV
      - 0.50%
-     - -14 to 14
-     - -47.3 dBc
-     - 88 uV
+     - -12 to 12
+     - -49.9 dBc
+     - 63 uV
 
 The histogram below shows the residual offset of those samples at each
 corner.
@@ -351,8 +354,8 @@ and its own row on the extraction.
      - Area (um²)
      - Extracted wiring (fF)
    * - fdccii
-     - 71,477
-     - 5,686
+     - 116,938
+     - 7,556
    * - subtractor
      - 46,777
      - 2,788
@@ -372,5 +375,8 @@ The pictures below show the three cells.
 ---------
 
 signoff/pending lists the one open item, the noise goal, which is a stretch
-row and gates nothing. The later work of the specification (a second gain
-range and chopping of the input pairs) is not part of this release.
+row and gates nothing. Every locked row is met; power (10 uW under its
+limit), the trim LSB (0.611 mV against 0.6 mV) and the CMRR at 3 sigma at
+ss_cold are met with little margin. The later work of the specification (a
+second gain range and chopping of the input pairs) is not part of this
+release.

@@ -77,7 +77,8 @@ corner named.
    side, the pair has a 13.5 uA tail with a buffer of 1.4 times its gm, and
    the compensation is cross-coupled. C1 (3 pF) comes from the cell's own X
    and C10 (1.6 pF) from the other X into the same buffer, so common mode
-   sees their sum and differential mode their difference. The bandwidth rose
+   sees their sum and differential mode their difference (now 3.2 and 1.5 pF,
+   note 1.40). The bandwidth rose
    to 3.8 to 5.5 MHz on the schematic (before the change of 2.1).
 
 1.12  Common-mode loop without margin
@@ -272,13 +273,39 @@ corner named.
    the worst with mismatch to 2.401 MHz (commit cb694fa, 10 samples at each
    corner and vcm). Wider compensation caps reached the same bandwidth but
    took the differential margin at ss_cold to 48 to 51 degrees, and are
-   recorded in doc/attempts.
+   recorded in doc/attempts. With the fold sources of note 1.39 and the C1
+   and C10 of note 1.40 the worst is 2.49 MHz, at ff_hot_low, vcm 0.7 V,
+   sample 10 (.ci/run on a clean clone of commit 8963e6c, extracted core).
 
 1.38  Trim reference tail starved by a scaled copy
    Scaling the OTA tail MP5 of the trim reference with MP1, from 1.2/2 to
    3.6/6, dropped the tail from 1.19 to 0.885 uA at ss_cold. The narrow old
    device had carried 24% of MP1's current through the narrow-width effect,
    not the 15% of its W/L. MP5 is 5.2/6, which gives 1.18 uA.
+
+1.39  CMRR set by the mismatch of the current sources
+   Ten samples at each corner met cmrr_dc, but 30 samples at ss_cold on
+   commit 406f5ae gave a common-mode gain of sigma 138 uV/V and a worst
+   sample of 68.9 dB. The offset of each follower holds the mismatch current
+   of its sources over the pair gm, and that gm moves over 0.7 to 1.1 V.
+   The split is in note 8.2: the fold sources M4 and M5, the buffer return
+   M26 and the fold mirror M10 and M11 set it, and the body effect of the
+   pair does not. M4 and M5 are now lvt 242/8 and M26 standard Vt 143/6,
+   each on its own diode line (psource, preturn), and M10 and M11 are 3/12.
+   The sigma fell to 86 to 101 uV/V at the four corners of the row (note
+   8.2). The L 8 sources lengthen the fold rows of the drawn conveyor, whose
+   area grew from 71,477 to 116,938 um² (bounding box of the GDS, commits
+   406f5ae and 8963e6c).
+
+1.40  Loop margin lost to the new fold sources
+   The L 8 fold sources and the L 12 mirror add capacitance on the fold
+   nodes. With the bandwidth fix of note 1.37 merged, the differential
+   margin at ss_cold, vcm 1.1 V, fell to 48.9 degrees (loop bench, C1 39 by
+   39 um, C10 28 by 28 um). C1 is now 40 by 40 um (3.2 pF) and C10 27 by 27 um
+   (1.5 pF): 50.7 degrees at ss_cold in differential mode and 53.5 degrees
+   at ff_cold in common mode, the two lowest (loop bench on the schematic,
+   commit 8963e6c). C10 of 26 um alone gave 50.3 degrees in common mode at
+   ff_cold.
 
 2  Crossings of the ranges
 --------------------------
@@ -868,3 +895,304 @@ source.
    source drives into the node. The model's gain moved from 0.0154% to
    0.0004% of the transistors at tt (model bench, commit 45b08a2), and the
    raw offset sigma did not change.
+
+8  Margins over the range
+-------------------------
+
+8.1  Operating points at ss_cold and ff_hot_low
+   The conveyor's devices of side p at vcm 0.7 V, before the bandwidth and
+   CMRR changes (commit 406f5ae) and after them (commit 8963e6c), each as
+   before / after. The figures are ngspice operating points of the cmrr
+   bench's nominal schematic deck, without mismatch; Vds is read as a
+   magnitude. At ss_cold:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - Id (uA)
+        - gm/Id (1/V)
+        - Vds (V)
+        - Vdsat (V)
+      * - M1
+        - 6.70 / 6.36
+        - 28.5 / 28.7
+        - 1.339 / 1.364
+        - 0.039 / 0.038
+      * - M3
+        - 13.13 / 13.27
+        - 24.9 / 24.8
+        - 0.190 / 0.188
+        - 0.050 / 0.051
+      * - M4
+        - 8.65 / 9.41
+        - 15.2 / 14.4
+        - 0.181 / 0.158
+        - 0.089 / 0.095
+      * - M7
+        - 2.19 / 2.54
+        - 15.7 / 15.2
+        - 0.677 / 0.733
+        - 0.091 / 0.097
+      * - M10
+        - 1.95 / 3.05
+        - 11.8 / 6.6
+        - 0.386 / 0.369
+        - 0.142 / 0.243
+      * - M12
+        - 12.61 / 12.33
+        - 9.0 / 7.6
+        - 0.354 / 0.357
+        - 0.183 / 0.218
+      * - M20
+        - 3.23 / 3.28
+        - 9.0 / 7.4
+        - 0.977 / 0.976
+        - 0.183 / 0.221
+      * - M24
+        - 10.95 / 11.06
+        - 24.4 / 24.3
+        - 0.444 / 0.397
+        - 0.056 / 0.056
+      * - M25
+        - 10.95 / 11.06
+        - 24.8 / 24.7
+        - 0.414 / 0.412
+        - 0.050 / 0.051
+      * - M26
+        - 10.70 / 11.57
+        - 15.3 / 14.8
+        - 0.194 / 0.192
+        - 0.089 / 0.105
+      * - M27
+        - 10.70 / 11.57
+        - 17.1 / 16.8
+        - 0.657 / 0.709
+        - 0.078 / 0.081
+
+   At ff_hot_low:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - Id (uA)
+        - gm/Id (1/V)
+        - Vds (V)
+        - Vdsat (V)
+      * - M1
+        - 6.99 / 6.68
+        - 20.6 / 20.7
+        - 1.152 / 1.177
+        - 0.059 / 0.058
+      * - M3
+        - 13.87 / 13.89
+        - 18.0 / 18.0
+        - 0.318 / 0.316
+        - 0.075 / 0.075
+      * - M4
+        - 9.16 / 9.65
+        - 11.1 / 10.3
+        - 0.240 / 0.217
+        - 0.135 / 0.147
+      * - M7
+        - 2.26 / 2.47
+        - 11.5 / 11.3
+        - 0.302 / 0.377
+        - 0.140 / 0.144
+      * - M10
+        - 2.17 / 2.97
+        - 8.8 / 5.0
+        - 0.452 / 0.434
+        - 0.214 / 0.342
+      * - M12
+        - 13.34 / 13.12
+        - 6.3 / 5.4
+        - 0.463 / 0.464
+        - 0.275 / 0.326
+      * - M20
+        - 3.42 / 3.35
+        - 6.3 / 5.3
+        - 1.070 / 1.072
+        - 0.275 / 0.329
+      * - M24
+        - 11.43 / 11.44
+        - 18.5 / 18.5
+        - 0.694 / 0.629
+        - 0.081 / 0.081
+      * - M25
+        - 11.43 / 11.44
+        - 17.9 / 17.9
+        - 0.480 / 0.474
+        - 0.075 / 0.075
+      * - M26
+        - 11.33 / 11.93
+        - 11.2 / 11.1
+        - 0.259 / 0.257
+        - 0.135 / 0.134
+      * - M27
+        - 11.33 / 11.93
+        - 12.7 / 12.6
+        - 0.277 / 0.349
+        - 0.121 / 0.123
+
+   The tightest device is the fold source M4, 63 mV above Vdsat at ss_cold
+   and 70 mV at ff_hot_low, and it was the tightest before as well, at 92 and 105 mV. M10 and M11 run at
+   gm/Id 5.0 to 6.6 for a low mismatch current. The narrower pull-up M12
+   runs at a higher Vdsat with its drive node lower, and the fold cascode M7
+   has 75 mV more Vds at ff_hot_low.
+
+8.2  CMRR at three sigma
+   The cmrr bench prints cm_gain_uv, the signed common-mode slope of out at
+   the worst 25 mV step over 0.7 to 1.1 V, over the differential gain, in
+   uV/V; 70 dB is 316 uV/V. Thirty samples at each corner of the row
+   (`signoff sim signoff/tinyshunt.toml cmrr --corner C --samples 30`,
+   extracted core, commit 8963e6c) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Mean (uV/V)
+        - Sigma (uV/V)
+        - 95% interval of sigma
+        - Worst sample (dB)
+        - Mean ± 3 sigma (dB)
+      * - tt
+        - +15.2
+        - 86.3
+        - 68.7 to 116.0
+        - 72.4
+        - 71.2
+      * - ss_cold
+        - +12.3
+        - 101.1
+        - 80.5 to 135.9
+        - 71.6
+        - 70.0
+      * - ss_hot
+        - +17.8
+        - 87.2
+        - 69.4 to 117.2
+        - 72.7
+        - 71.1
+      * - ff_cold
+        - +15.6
+        - 89.4
+        - 71.2 to 120.2
+        - 72.6
+        - 70.9
+
+   The means, +12 to +18 uV/V, lie about one standard error (16 to 19
+   uV/V) from zero, and the four corners share their draws. The worst corner is ss_cold, and its estimate of the common-mode gain at 3
+   sigma about the mean is 316 uV/V, which is 70.0 dB, with no margin. The
+   per-device split of attempt 4 (doc/attempts/cmrr_dc-4.rst) gives a
+   sigma of 86.0 uV/V there, a linear estimate without sampling error,
+   which puts 3 sigma at 71.4 dB. The same 30 draws on commit eac5365,
+   before the change, gave sigma 149.2 uV/V at ss_cold and 125.7 at tt, so
+   the estimate rose from 66.8 to 70.0 dB at ss_cold and from 68.4 to 71.2
+   dB at tt.
+
+   The split at ss_cold on commit 8963e6c, in uV/V at the worst step:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - Devices
+        - Share (uV/V)
+      * - fold sources
+        - M4, M5
+        - 55.0
+      * - buffer return
+        - M26
+        - 43.7
+      * - fold mirror
+        - M10, M11
+        - 35.4
+      * - buffer sink
+        - M25
+        - 29.2
+      * - fold cascodes
+        - M6, M7
+        - 17.7
+      * - mirror cascodes
+        - M8, M9
+        - 4.4
+      * - X stage
+        - M12 to M23
+        - 3.1
+      * - input pairs
+        - M1, M2
+        - 3.0
+      * - tails
+        - M3
+        - 2.0
+
+   Every share is a mismatch current divided by a pair gm that moves with
+   the common mode, so the lever that remains is that gm. An isolated
+   p-well for each pair with its body on the tail cuts the split to 54.1
+   uV/V (attempt 5), about 75 dB at 3 sigma, and needs deep n-well in the
+   drawn core.
+
+8.3  Run time of the benches
+   CI took 47 min 16 s on commit 6d7d196, and the whole bench was 63% of the
+   summed run time. Each bench that changed was run before and after its
+   change on the same circuit (commit 406f5ae), with the same samples, as
+   `signoff sim` at one or two corners. The table gives the CPU time of
+   each command, under other load, and the figures at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Change
+        - CPU s before / after
+        - Figures at tt, before and after
+      * - ac
+        - KLU
+        - 73 / 56 (tt, ff_hot_low, 2 samples)
+        - gain_100k 9.9472 to 9.9803, bw 3.2309 to 3.5997 MHz at vcm 0.7 V;
+          the same
+      * - psrr
+        - KLU
+        - 73 / 50 (tt, ff_hot_low, 2 samples)
+        - psrr_1m 53.283 to 53.794 dB at vcm 0.7 V; the same
+      * - trim
+        - KLU
+        - 266 / 143 (tt, ss_cold, 2 samples)
+        - lsb_pos 0.62449 to 0.62657 mV; every figure the same
+      * - comparator
+        - KLU; the step may grow to 10 ns outside the strobe windows
+        - 93 / 24 (tt, ff_cold, 2 samples)
+        - offset -0.244 to 0.830 mV; the same
+      * - loop
+        - KLU
+        - 65 / 42 (tt, ss_hot)
+        - pm_dm 63.809 degrees at vcm 0.7 V; the same
+      * - startup
+        - KLU
+        - 94 / 49 (tt, ss_cold)
+        - settle 4.3744 us; the same
+      * - z_mirror
+        - KLU
+        - 158 / 129 (ff_cold)
+        - pm 58.244 degrees at vcm 0.7 V, -40 mV; the same
+      * - cmrr
+        - KLU
+        - 63 / 53 a run (tt, commit 8963e6c, 10 and 30 samples)
+        - samples 1 to 10: cmrr_db within 0.0004 dB and cm_gain_uv within
+          0.0013 uV/V of each other
+      * - whole, whole_past_span
+        - KLU with Gear; the step may grow to 20 ns outside the six strobe
+          windows
+        - about 270 / 67 s a run under the 8-way load of CI (median of the
+          41 runs, CI runs of commits 6d7d196 and 8963e6c)
+        - vcm 0.7 V, nominal and 2 samples: offset_cal -0.2563 and +0.0800
+          mV, power 0.5763 mW, function_tt 9.9594, the same; cal_time 11.501
+          and 11.5014 us, offset_raw 0.67052 and 0.67049 mV
+
+   A Gear step of 20 ns in the startup bench moved settle_us from 4.374 to
+   4.408 us at tt, so that bench keeps its 5 ns step ceiling. The noise bench
+   keeps Sparse, since .noise is not run on KLU here. The model's thirty-copy
+   deck keeps Sparse 1.3 (note 7.3).

@@ -136,11 +136,13 @@ The table lists each case with its severity, its fix and its cover.
        calibration and is caught by function_tt
 
 3  Drawn core and Wilson mirrors
--------------------------------
+--------------------------------
 
 The change that draws fdccii, subtractor and gain_res and turns the Z mirrors
 into Wilson mirrors was read the same way, with concrete cases and hand
-calculation. The table lists its cases.
+calculation. The table lists its cases. The Z mirrors were later named for what they are,
+level-shifted cascode mirrors, and the row wilson_pm became z_mirror_pm
+(case L17).
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +349,89 @@ lists the cases and what covers each.
      - The slip moves to the RT units.
      - the fault dac_bias_decimal (spec:power)
 
-6  Checked and not taken
+6  Margins over the range
+-------------------------
+
+The limits gained a fifth corner, ff_hot_low (ff, 1.71 V, 105 C, passives
+low), on gain_100k, bw_3db and psrr_1m. The landing that met them was read
+once more for margin where the ranges and the mismatch distribution reach.
+The table lists its cases and what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L14
+     - bw_3db at ff_hot_low, vcm 0.7 V, sample 1 read 2.015 MHz, and
+       mismatch alone spread the 20 values at that corner from 2.015 to
+       2.589 MHz. The redraw and a second gain range will load out further.
+     - bandwidth at the new corner
+     - The bias cell's mismatch set the spread through ibn_fd (design notes,
+       1.37): its mirror units are now 12/6 and 24/6. The X pull-up and its
+       copy are 20.4/3.5, which takes load off the drive node. Worst figure
+       2.49 MHz at ff_hot_low, vcm 0.7 V, sample 10, the worst of the five
+       corners with mismatch (extracted core, README section 5).
+     - bw_3db at five corners with 10 samples at both ends of vcm; loop_pm
+   * - L15
+     - The 40 samples of cmrr_dc spanned 74.85 to 109 dB, but 30 samples at
+       ss_cold gave a common-mode gain of sigma 138 uV/V, 68.9 dB at worst,
+       so 70 dB did not hold at 3 sigma.
+     - CMRR over the mismatch distribution
+     - A per-device split (design notes, 8.2) put the common-mode drift of
+       the offset in the fold sources, the buffer return and the fold
+       mirror, not in the pair's body effect. The sources are now long, on
+       their own diode lines, and the mirror is 3/12. The 3 sigma estimate
+       is 70.0 dB at ss_cold from 30 samples, and 71.4 dB from the split (design notes, 8.2).
+     - cmrr_dc at four corners with 10 samples; the 30-sample estimate in
+       the design notes
+   * - L16
+     - An abort by rst_n raises conn and drops zero on the same edge. In
+       the whole circuit a series and a shunt gate were past half the
+       supply together for 99.5 ps at tt and 119.3 ps at ss_cold, counting
+       the PMOS halves (28.8 and 40.4 ps for the NMOS gates alone).
+     - input shorted through the switches
+     - input_switch drives its gates through a cross-coupled NAND
+       interlock: a series gate turns on only once the shunt gate is low,
+       and the reverse (design notes, 6.2). The gap is now 113.7 ps at tt
+       and 149.7 ps at ss_cold.
+     - abort_overlap at tt and ss_cold (benches/abort.sp); the planted
+       fault series_pmos_on_conn
+   * - L17
+     - The Z mirrors were called Wilson mirrors, but the output current
+       flows through no device of their feedback loop. A true Wilson holds
+       its Z- output near Vgs + Vdsat, above the 0.5 V low end of out at
+       -40 mV.
+     - departs from the specification, misnamed
+     - Each is named a level-shifted cascode mirror in the schematic, the
+       benches, the README and the datasheet, which states the departure
+       and the true Wilson's floor of 0.64 to 0.68 V (design notes, 3.1).
+     - function_corners at ss_cold at -40 mV; z_mirror_pm; the datasheet's
+       description
+   * - L18
+     - The model put the raw offset at sigma 2.26 mV, while 32 whole-circuit
+       rows printed +0.29 to +1.02 mV.
+     - yield figure in doubt
+     - A whole-circuit run of 16 samples at tt gave 2.19 mV and 60 DC
+       samples 2.04 mV; the 32 rows held four draws, a low one. The model
+       was right; its Z admittances had the wrong sign, now mended, and it
+       prints the 95% interval of the sigma (design notes, 7.7 and 7.8).
+     - the model's offset against those runs in the design notes; the
+       model's own tests
+   * - L19
+     - CI ran 47 min 16 s on 8 cores, the whole bench 63% of it.
+     - CI out of its time
+     - KLU on every bench with an operating point but noise, Gear with a
+       20 ns step ceiling outside the strobe windows on the whole-circuit
+       transients, and a 10 ns ceiling outside the comparator's windows,
+       each with its figures unchanged (design notes, 8.3).
+     - the CI time in the README, from a clean clone
+
+7  Checked and not taken
 ------------------------
 
 A recount of the subtractor at 150 uA counted the output leg twice. From vdd

@@ -10,8 +10,11 @@ its own input offset each time it leaves reset.
 The input difference is copied by a fully differential second-generation
 current conveyor (FDCCII) onto RX between its X+ and X- terminals. The X
 currents are copied to the Z outputs, and a current subtractor of two
-wide-swing Wilson mirrors and a PMOS turnaround turns their difference into a
-current through RL, which returns to vref. The gain is 2RL/RX, with
+level-shifted cascode mirrors and a PMOS turnaround turns their difference
+into a current through RL, which returns to vref. The specification names
+Wilson mirrors there; a Wilson's Z- output would sit above the 0.5 V low end
+of out, and doc/datasheet.rst, section 1, gives the departure and its
+figures. The gain is 2RL/RX, with
 RX = 2 kOhm and RL = 10 kOhm of one res_high_po unit. A common-mode input
 moves both X terminals together and drives no current through RX, so the
 rejection does not rest on resistor matching.
@@ -53,11 +56,11 @@ three are drawn by the Magic Tcl script named in the last column.
 
 | Block | Source | Function | Layout |
 |---|---|---|---|
-| bias | cells/bias.sch | 10 uA bench input, plain 5 uA copies to every block, trim DAC reference of vref/3 over res_high_po | |
-| input_switch | cells/input_switch.sch | lvt series gates (conn) and shunt gate (zero) | |
-| fdccii | cells/fdccii.py, .sch | lvt input pairs, folded cascode, class-AB X and Z with NMOS-side translinear control | layout/fdccii.tcl |
+| bias | cells/bias.sch | 10 uA bench input, plain 5 uA copies to every block from mirror units of L 6, trim DAC reference of vref/3 over res_high_po | |
+| input_switch | cells/input_switch.sch | lvt series gates (conn) and shunt gate (zero), driven through a cross-coupled NAND interlock so that neither turns on before the other is off | |
+| fdccii | cells/fdccii.py, .sch | lvt input pairs, folded cascode with long fold sources and buffer return on their own diode lines, class-AB X and Z with NMOS-side translinear control | layout/fdccii.tcl |
 | gain_res | cells/gain_res.sch | RX (2 units) and RL (10 units), with dummies | layout/gain_res.tcl |
-| subtractor | cells/subtractor.py, .sch | cascode I_B sources, wide-swing lvt Wilson mirrors with level shifts, lvt turnaround into out | layout/subtractor.tcl |
+| subtractor | cells/subtractor.py, .sch | cascode I_B sources, lvt cascode mirrors whose common gate a source follower drives from Z, lvt turnaround into out | layout/subtractor.tcl |
 | trim_dac | cells/trim_dac.py, .sch | cascoded units of a third of the bias cell's reference (0.62 uA at tt), weights 1 to 16 and a half unit, steered by trim5 | |
 | comparator | cells/comparator.py, .sch | preamp, StrongARM latch and SR latch, unpowered after calibration | |
 | tinyshunt | spice/tinyshunt.spice | top level, sense inputs tied to X and Z, wiring estimates between cells | |
@@ -97,8 +100,8 @@ section 5.
 
 | Cell | Area (um²) | Extracted wiring (fF) | Own row | Worst figure |
 |---|---|---|---|---|
-| fdccii | 71,477 | 5,686 | copy_error, at most 2.8% | 0.743%, ss_cold, sample 7 |
-| subtractor | 46,777 | 2,788 | sub_gain_error, within ±1.8% | +1.475%, ff_cold, sample 6 |
+| fdccii | 116,938 | 7,556 | copy_error, at most 2.8% | 0.734%, ss_cold, sample 10 |
+| subtractor | 46,777 | 2,788 | sub_gain_error, within ±1.8% | -1.012%, ss_cold, sample 9 |
 | gain_res | 2,441 | 82 | gain_res_ratio, within ±1% | -0.467%, ff_cold, sample 6 |
 
 The RX path holds 0.425 ohm of strap metal, counted by layout/gain_res.tcl
@@ -108,8 +111,8 @@ doc/figures.
 ## 5 Results
 
 The table gives the worst figure of every row over its corners, common-mode
-points and mismatch samples, from one whole `signoff run` of commit 8a54dc0
-on a clean clone with an empty HOME (`bash .ci/run`, 62 minutes on 8 cores,
+points and mismatch samples, from one whole `signoff run` of commit 8963e6c
+on a clean clone with an empty HOME (`bash .ci/run`, 25 min 8 s on 8 cores,
 every configuration `SIGNOFF PASS`). fdccii, subtractor and gain_res are
 simulated from their extraction (capacitance only) and the other leaves from
 their schematics, which the sign-off reports as "met on the schematic". The
@@ -119,62 +122,78 @@ min, typ and max.
 
 | Row | Limit | Worst, extracted | Worst, schematic | Where (extracted) | Margin |
 |---|---|---|---|---|---|
-| gain_100k | 9.7 to 10.3 V/V | 9.884 V/V | 9.834 V/V | ss_cold, vcm 0.7 V, sample 5 | 0.18 V/V |
-| bw_3db | at least 2 MHz | 2.86 MHz | 3.04 MHz | ss_hot, vcm 0.7 V, sample 1 | 0.86 MHz |
-| cmrr_dc | at least 70 dB | 74.9 dB | 70.2 dB | ss_cold, sample 9 | 4.9 dB |
-| psrr_1m | at least 30 dB | 49.4 dB | 49.4 dB | ss_hot, vcm 1.1 V, sample 4 | 19.4 dB |
+| gain_100k | 9.7 to 10.3 V/V | 9.876 V/V | 9.899 V/V | ss_cold, vcm 0.7 V, sample 2 | 0.18 V/V |
+| bw_3db | at least 2 MHz | 2.49 MHz | 2.91 MHz | ff_hot_low, vcm 0.7 V, sample 10 | 0.49 MHz |
+| cmrr_dc | at least 70 dB | 72.8 dB | 76.1 dB | ss_cold, sample 4 | 2.8 dB |
+| psrr_1m | at least 30 dB | 46.5 dB | 48.9 dB | ff_hot_low, vcm 0.7 V, sample 4 | 16.5 dB |
+
+cmrr_dc holds 10 samples at each corner. Thirty samples at each corner put
+the common-mode gain at 3 sigma about the mean at 70.0 dB at ss_cold, the
+worst corner, and 70.9 to 71.2 dB at the others (doc/design_notes.rst,
+note 8.2).
 
 The other rows of the same run are listed below, every one on the extracted
 core unless the source says otherwise.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| offset_cal | within ±1.5 mV | -0.324 mV | tt, vcm 1.1 V, sample 1 | extracted core |
+| offset_cal | within ±1.5 mV | +0.394 mV | ss_hot, vcm 1.1 V, sample 2 | extracted core |
 | cal_time | at most 16 us | 11.50 us | every corner | extracted core |
-| power | at most 0.6 mW | 0.576 mW | tt | extracted core |
-| function_tt | 9.7 to 10.3 V/V | 9.965 V/V | tt | extracted core |
-| function_corners | 9.7 to 10.3 V/V | 9.947 V/V | ss_hot, vcm 0.7 V | extracted core |
-| loop_pm | at least 45 deg | 53.0 deg | ff_cold, vcm 1.1 V | extracted core |
-| wilson_pm | at least 45 deg | 58.2 deg | ff_cold, vcm 0.7 V, -40 mV | extracted core |
-| dacref_pm | at least 45 deg | 63.6 deg | ff_cold | schematic |
-| startup | at most 10 us | 4.62 us | ss_cold | extracted core |
-| dacref_start | at most 10 us | 0.63 us | ss_cold | schematic |
+| power | at most 0.6 mW | 0.590 mW | tt | extracted core |
+| function_tt | 9.7 to 10.3 V/V | 9.964 V/V | tt | extracted core |
+| function_corners | 9.7 to 10.3 V/V | 9.937 V/V | ss_cold, vcm 0.7 V | extracted core |
+| loop_pm | at least 45 deg | 50.7 deg | ss_cold, vcm 1.1 V | extracted core |
+| z_mirror_pm | at least 45 deg | 58.1 deg | ff_cold, vcm 0.7 V, -40 mV | extracted core |
+| dacref_pm | at least 45 deg | 64.3 deg | ff_cold | schematic |
+| startup | at most 10 us | 5.14 us | ss_hot | extracted core |
+| dacref_start | at most 10 us | 0.74 us | ss_cold | schematic |
 | comparator_offset | within ±3 mV at out | +1.22 mV | ff_cold, sample 4 | schematic |
-| trim_span_pos, trim_span_neg | at least 19 mV | 19.45 mV | ff_cold, sample 1, trim5 high | extracted core |
-| trim_lsb_pos, trim_lsb_neg | 0.6 to 1.0 mV | 0.618 to 0.633 mV | ff_cold, ss_cold | extracted core |
+| abort_overlap | 0 ps | 0 ps | tt and ss_cold | extracted core |
+| trim_span_pos, trim_span_neg | at least 19 mV | 19.23 mV | ff_cold, sample 1 | extracted core |
+| trim_lsb_pos, trim_lsb_neg | 0.6 to 1.0 mV | 0.611 to 0.639 mV | lowest at ff_cold, sample 1 | extracted core |
 | past_span_code_pos, past_span_code_neg | 31.5 toward the null | 31.5 | tt, ±30 mV planted | extracted core |
 | past_span_done_pos, past_span_done_neg | at most 16 us | 11.50 us | tt | extracted core |
-| model_gain | at most 1% | 0.028% | ss_cold | model against transistors |
+| model_gain | at most 1% | 0.0006% | ss_hot | model against transistors |
 | logic_bench, logic_reset | 0 | 0 | Icarus | RTL |
 | logic_abort_overlap, logic_abort_unknown | 0 | 0 | Icarus | RTL and gate netlist |
 | flow_route | 0 violations | 0 | sky130hd | routed netlist |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 46.99 ns, 0.824 ns | slow, 5% derate | routed netlist |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 48.86 ns, 0.100 ns | fast, 5% derate | routed netlist |
-| offset_raw | printed | +0.29 to +1.02 mV | 32 runs | extracted core |
-| cmrr_dc_stretch | at least 90 dB (goal) | 74.9 dB, missed | ss_cold, sample 9 | extracted core |
-| noise_in | at most 30 uV (goal) | 41.9 uV, missed | tt, estimated from .noise | extracted core |
+| offset_raw | printed | -0.41 to +1.26 mV | 32 runs | extracted core |
+| cmrr_dc_stretch | at least 90 dB (goal) | 72.8 dB, missed | ss_cold, sample 4 | extracted core |
+| noise_in | at most 30 uV (goal) | 40.8 uV, missed | tt, estimated from .noise | extracted core |
 
-The drawn blocks' own rows in the same run were copy_error 0.490%
-(ss_cold, sample 8, limit 2.8%), sub_gain_error -1.017% (ss_cold,
+The drawn blocks' own rows in the same run were copy_error 0.734%
+(ss_cold, sample 10, limit 2.8%), sub_gain_error -1.012% (ss_cold,
 sample 9, limit ±1.8%) and gain_res_ratio -0.467% (ff_cold, sample 6,
 limit ±1%), each on its extraction with DRC and LVS clean. The areas are
-71,477 um² (fdccii), 46,777 um² (subtractor) and 2,441 um² (gain_res), from
-their LVS figures, so the drawn core covers 120,695 um². The mismatch draws
-of every bench that holds a bias cell differ from earlier runs, because the
-cell now has more devices ahead of the others.
+116,938 um² (fdccii), 46,777 um² (subtractor) and 2,441 um² (gain_res), from
+their LVS figures, so the drawn core covers 166,156 um². The conveyor grew
+from 71,477 um² with its longer fold sources (doc/design_notes.rst, note
+1.39).
+
+Three figures sit close to their limits: power at 10 uW under its 0.6 mW,
+since the conveyor's new diode lines draw about 8.5 uA; the trim LSB at
+0.611 mV against 0.6 mV; and the 3 sigma CMRR estimate at ss_cold. Each is
+met in this run.
 
 All five planted faults were caught in that run. The series PMOS gates on
-the wrong control failed function_tt, the decimal slip on the RT units of
-the DAC reference failed power, a fifth finger on the output device of the
-Z- Wilson pair failed gain_100k here and LVS in the subtractor's own run, an
-inverted sign bit failed logic_bench, and conn taken from the isolated flop
-alone failed logic_abort_overlap. The run took 62 minutes against the 30
-that CI aims at, with `make plots` sharing the cores for its first 35
-minutes. Its spec stage took 3,203 s and its fault stage 416 s. Every commit
-after 8a54dc0 changes documents, plots and the datasheet's table script only.
-A second `bash .ci/run` on a clean clone of commit 130ca44, with the cores
-not shared, took 52 minutes, passed every configuration and printed the
-same figures in every row.
+the wrong control left function_tt without a gain, the decimal slip on the
+RT units of the DAC reference failed power (0.808 mW), a fifth finger on
+the output device of the Z- mirror pair failed gain_100k (11.31 V/V) here
+and LVS in the subtractor's own run, an inverted sign bit failed logic_bench,
+and conn taken from the isolated flop alone failed logic_abort_overlap.
+
+The run took 25 min 8 s on 8 cores, with ten cmrr runs of a solver check
+on two of the cores beside it: 1,072 s for the spec stage and 372 s for the
+fault stage. The rows, corners,
+samples and points are those of the run of commit 6d7d196 (47 min 16 s,
+spec stage 2,419 s, fault stage 344 s), with abort_overlap and the fifth
+corner, ff_hot_low, added; the benches run on KLU and the whole-circuit
+transients with Gear and a 20 ns step ceiling between strobe windows, each
+with its figures unchanged (doc/design_notes.rst, note 8.3). The whole
+bench's 41 runs took a median of 67 s each and the cmrr bench's 40
+runs 52 s, under the 8-way load of the run.
 
 ## 6 Building and testing
 
@@ -256,8 +275,9 @@ bounded budget terms. `make yield` runs the model bench at tt, ss_cold, ss_hot
 and ff_cold and writes build/model/records.md, with the yield, worst residual,
 code range and a table of spreads against the plan, and
 build/model/calibration_CORNER.csv with the code, residual offset and gain of
-every sample. The model bench takes 237 to 295 CPU seconds per corner
-(`make yield` on commit 8a54dc0, while other runs shared the cores).
+every sample. The model bench takes 210 to 234 CPU seconds per corner
+(`make yield` on commit 8963e6c, with other runs sharing the cores for part
+of it).
 
 The table gives the records of that run, from the model fed by the extracted
 core and the schematics of the other leaves. The LSB is the model's, from the
@@ -265,19 +285,31 @@ DAC steps of its block bench.
 
 | Corner | Offset yield | Gain yield | Worst offset | Gain sigma | Codes | LSB | model_gain |
 |---|---|---|---|---|---|---|---|
-| tt | 100.00% | 100.00% | 0.591 mV | 0.469% | -15 to 15 | 0.625 mV | 0.015% |
-| ss_cold | 100.00% | 100.00% | 0.558 mV | 0.551% | -15 to 15 | 0.627 mV | 0.028% |
-| ss_hot | 100.00% | 100.00% | 0.621 mV | 0.425% | -15 to 15 | 0.625 mV | 0.023% |
-| ff_cold | 100.00% | 100.00% | 0.695 mV | 0.504% | -14 to 14 | 0.626 mV | 0.015% |
+| tt | 100.00% | 100.00% | 0.617 mV | 0.466% | -12 to 12 | 0.625 mV | 0.0004% |
+| ss_cold | 100.00% | 100.00% | 0.609 mV | 0.545% | -12 to 12 | 0.627 mV | 0.0002% |
+| ss_hot | 100.00% | 100.00% | 0.616 mV | 0.423% | -12 to 12 | 0.625 mV | 0.0006% |
+| ff_cold | 100.00% | 100.00% | 0.610 mV | 0.500% | -12 to 12 | 0.626 mV | 0.0003% |
+
+The raw offset sigma of the model's copies reads 1.84 to 1.92 mV over the
+corners on this commit, against 2.23 to 2.31 mV on commit 8a54dc0. Each
+comes from 30 copies, whose 95% interval spans about 1.5 to 2.5 mV, so the
+two runs do not differ beyond their draws (doc/design_notes.rst, note 7.7,
+gives the model against the whole circuit).
 
 The spreads that the same run measured, against the constants of the plan,
-are tabled in doc/design_notes.rst, section 7.6.
+are in build/model/records.md after `make yield`; doc/design_notes.rst,
+section 7.6, tables those of an earlier run against the plan.
 
 ## 8 Open items
 
 signoff/pending holds the one open item, the noise goal, a stretch row that
-gates nothing (41.9 uV against 30 uV, one attempt in doc/attempts). The
-second gain range and the chopping of the input pairs are later work of the
-specification and are not part of this release. Design failures met so far
-are in doc/design_notes.rst, and the review of the plan and its later changes
-in doc/design_review.rst.
+gates nothing (40.8 uV against 30 uV, one attempt in doc/attempts). Every
+locked row is met. Three are met with little margin, as section 5 gives:
+power, the trim LSB and the CMRR at 3 sigma at ss_cold. The next step for
+the CMRR is an isolated p-well for each input pair with its body on its
+tail, which the split puts at about 75 dB at 3 sigma
+(doc/attempts/cmrr_dc-5.rst) and which needs deep n-well in the drawn
+conveyor. The second gain range and the chopping of the input pairs are
+later work of the specification and are not part of this release. Design
+failures met so far are in doc/design_notes.rst, and the review of the plan
+and its later changes in doc/design_review.rst.
