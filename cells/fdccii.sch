@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 1380 -1430 0 1 {name=l41 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} 1340 -1400 0 0 {name=l42 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 1380 -1370 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 -1400 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {4 uA sink for the psource diode} 1400 -1355 0 0 0.2 0.2 {}
+T {4.5 uA sink for the psource diode at tt, 3.4 times MB15 at L 2} 1400 -1355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -1400 0 0 {name=MB17 L=8 W=110 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -1370 0 1 {name=l45 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} 1680 -1400 0 0 {name=l46 sig_type=std_logic lab=psource}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 20 -1130 0 1 {name=l49 sig_type=std_logic lab=preturn}
 C {devices/lab_pin.sym} -20 -1100 0 0 {name=l50 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 20 -1070 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -1100 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {2.6 uA sink for the preturn diode} 40 -1055 0 0 0.2 0.2 {}
+T {2.9 uA sink for the preturn diode at tt} 40 -1055 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -1100 0 0 {name=MB19 L=6 W=33 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -1070 0 1 {name=l53 sig_type=std_logic lab=preturn}
 C {devices/lab_pin.sym} 320 -1100 0 0 {name=l54 sig_type=std_logic lab=preturn}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 1040 -270 0 1 {name=l97 sig_type=std_logic lab=fold_s_p}
 C {devices/lab_pin.sym} 1000 -300 0 0 {name=l98 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} 1040 -330 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1040 -300 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {8.7 uA fold source, L 8 at the former W/L halves its mismatch current, lvt for a small Cgd on the fold node} 1060 -255 0 0 0.2 0.2 {}
+T {9.7 uA fold source at tt, L 8 at about the former W/L halves its mismatch current, lvt for a small Cgd on the fold node} 1060 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -300 0 0 {name=M5_p L=8 W=242 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -270 0 1 {name=l101 sig_type=std_logic lab=fold_y_p}
 C {devices/lab_pin.sym} 1340 -300 0 0 {name=l102 sig_type=std_logic lab=psource}
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 1040 -30 0 1 {name=l121 sig_type=std_logic lab=mirror_s_
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l122 sig_type=std_logic lab=mirror_p}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {2 uA mirror, W/L 1/4 for a low gm/Id against the common-mode drift of the offset} 1060 45 0 0 0.2 0.2 {}
+T {3.1 uA mirror at tt, W/L 1/4 for a low gm/Id against the common-mode drift of the offset} 1060 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 0 0 0 {name=M11_p L=12 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -30 0 1 {name=l125 sig_type=std_logic lab=comp_p}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l126 sig_type=std_logic lab=mirror_p}
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l181 sig_type=std_logic lab=buffer_p}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l182 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {11 uA buffer bias, W set for the current of M26 at tt} 40 945 0 0 0.2 0.2 {}
+T {11.3 uA buffer bias at tt, 0.7 uA under M26 on both sides alike} 40 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 900 0 0 {name=M26_p L=6 W=143 nf=13 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 930 0 1 {name=l185 sig_type=std_logic lab=feed_p}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l186 sig_type=std_logic lab=preturn}
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 1040 1230 0 1 {name=l209 sig_type=std_logic lab=fold_s_n
 C {devices/lab_pin.sym} 1000 1200 0 0 {name=l210 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} 1040 1170 0 1 {name=l211 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1040 1200 0 1 {name=l212 sig_type=std_logic lab=vdd}
-T {8.7 uA fold source, L 8 at the former W/L halves its mismatch current, lvt for a small Cgd on the fold node} 1060 1245 0 0 0.2 0.2 {}
+T {9.7 uA fold source at tt, L 8 at about the former W/L halves its mismatch current, lvt for a small Cgd on the fold node} 1060 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1200 0 0 {name=M5_n L=8 W=242 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1230 0 1 {name=l213 sig_type=std_logic lab=fold_y_n}
 C {devices/lab_pin.sym} 1340 1200 0 0 {name=l214 sig_type=std_logic lab=psource}
@@ -382,7 +382,7 @@ C {devices/lab_pin.sym} 1040 1470 0 1 {name=l233 sig_type=std_logic lab=mirror_s
 C {devices/lab_pin.sym} 1000 1500 0 0 {name=l234 sig_type=std_logic lab=mirror_n}
 C {devices/lab_pin.sym} 1040 1530 0 1 {name=l235 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1040 1500 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {2 uA mirror, W/L 1/4 for a low gm/Id against the common-mode drift of the offset} 1060 1545 0 0 0.2 0.2 {}
+T {3.1 uA mirror at tt, W/L 1/4 for a low gm/Id against the common-mode drift of the offset} 1060 1545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 1500 0 0 {name=M11_n L=12 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1470 0 1 {name=l237 sig_type=std_logic lab=comp_n}
 C {devices/lab_pin.sym} 1340 1500 0 0 {name=l238 sig_type=std_logic lab=mirror_n}
@@ -472,7 +472,7 @@ C {devices/lab_pin.sym} 20 2370 0 1 {name=l293 sig_type=std_logic lab=buffer_n}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l294 sig_type=std_logic lab=ibn}
 C {devices/lab_pin.sym} 20 2430 0 1 {name=l295 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l296 sig_type=std_logic lab=vss}
-T {11 uA buffer bias, W set for the current of M26 at tt} 40 2445 0 0 0.2 0.2 {}
+T {11.3 uA buffer bias at tt, 0.7 uA under M26 on both sides alike} 40 2445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 2400 0 0 {name=M26_n L=6 W=143 nf=13 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 2430 0 1 {name=l297 sig_type=std_logic lab=feed_n}
 C {devices/lab_pin.sym} 320 2400 0 0 {name=l298 sig_type=std_logic lab=preturn}
