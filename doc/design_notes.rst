@@ -1134,6 +1134,10 @@ source.
    p-well for each pair with its body on the tail cuts the split to 54.1
    uV/V (attempt 5), about 75 dB at 3 sigma, and needs deep n-well in the
    drawn core.
+   A smaller lever, not tried: at tt M26 returns 0.7 uA more than M25
+   sinks, on both sides alike, so each pair splits its 13.9 uA as 6.6 and
+   7.3 uA and the fold mirror carries 3.1 uA, where matched buffer currents
+   would leave 2.8 uA; the mirror's share grows with its current.
 
 8.3  Run time of the benches
    CI took 47 min 16 s on commit 6d7d196, and the whole bench was 63% of the
@@ -1186,8 +1190,8 @@ source.
       * - whole, whole_past_span
         - KLU with Gear; the step may grow to 20 ns outside the six strobe
           windows
-        - about 270 / 67 s a run under the 8-way load of CI (median of the
-          41 runs, CI runs of commits 6d7d196 and 8963e6c)
+        - about 270 / 81 s a run under the 8-way load of CI (median of the
+          41 runs, CI runs of commits 6d7d196 and fe69c5e)
         - vcm 0.7 V, nominal and 2 samples: offset_cal -0.2563 and +0.0800
           mV, power 0.5763 mW, function_tt 9.9594, the same; cal_time 11.501
           and 11.5014 us, offset_raw 0.67052 and 0.67049 mV

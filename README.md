@@ -111,13 +111,16 @@ doc/figures.
 ## 5 Results
 
 The table gives the worst figure of every row over its corners, common-mode
-points and mismatch samples, from one whole `signoff run` of commit 8963e6c
-on a clean clone with an empty HOME (`bash .ci/run`, 25 min 8 s on 8 cores,
-every configuration `SIGNOFF PASS`). fdccii, subtractor and gain_res are
+points and mismatch samples, from one whole `signoff run` of commit fe69c5e
+on a clean clone with an empty HOME (`bash .ci/run`, 25 min 22 s on 8 cores,
+every configuration `SIGNOFF PASS`). Its circuits and benches are those of
+commit 8963e6c, whose own clean-clone run printed the same values in every
+row; the commits after fe69c5e change documents and the conveyor's device
+notes only, and its netlist is unchanged. fdccii, subtractor and gain_res are
 simulated from their extraction (capacitance only) and the other leaves from
 their schematics, which the sign-off reports as "met on the schematic". The
 schematic column comes from `signoff sim` of the ac, cmrr and psrr benches
-with `--schematic` on the same commit. doc/datasheet.rst, section 5, gives
+with `--schematic` on commit 8963e6c. doc/datasheet.rst, section 5, gives
 min, typ and max.
 
 | Row | Limit | Worst, extracted | Worst, schematic | Where (extracted) | Margin |
@@ -184,16 +187,16 @@ the output device of the Z- mirror pair failed gain_100k (11.31 V/V) here
 and LVS in the subtractor's own run, an inverted sign bit failed logic_bench,
 and conn taken from the isolated flop alone failed logic_abort_overlap.
 
-The run took 25 min 8 s on 8 cores, with ten cmrr runs of a solver check
-on two of the cores beside it: 1,072 s for the spec stage and 372 s for the
+The run took 25 min 22 s on 8 cores, with one single-core nominal run
+beside it in its first minutes: 1,114 s for the spec stage and 318 s for the
 fault stage. The rows, corners,
 samples and points are those of the run of commit 6d7d196 (47 min 16 s,
 spec stage 2,419 s, fault stage 344 s), with abort_overlap and the fifth
 corner, ff_hot_low, added; the benches run on KLU and the whole-circuit
 transients with Gear and a 20 ns step ceiling between strobe windows, each
 with its figures unchanged (doc/design_notes.rst, note 8.3). The whole
-bench's 41 runs took a median of 67 s each and the cmrr bench's 40
-runs 52 s, under the 8-way load of the run.
+bench's 41 runs took a median of 81 s each and the cmrr bench's 40
+runs 47 s, under the 8-way load of the run.
 
 ## 6 Building and testing
 
