@@ -17,8 +17,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIGS = [
     ("signoff/tinyshunt.toml", [
         "gain_100k", "bw_3db", "cmrr_dc", "psrr_1m", "offset_cal", "offset_raw", "cal_time", "power",
-        "function_tt", "function_corners", "loop_pm", "z_mirror_pm", "dacref_pm", "startup", "dacref_start",
-        "comparator_offset",
+        "power_mismatch", "function_tt", "function_corners", "loop_pm", "z_mirror_pm", "dacref_pm", "startup",
+        "dacref_start", "comparator_offset",
         "trim_lsb_pos", "trim_lsb_neg", "trim_span_pos", "trim_span_neg", "past_span_done_pos",
         "past_span_done_neg", "past_span_code_pos", "past_span_code_neg", "model_gain", "logic_bench",
         "logic_reset", "logic_abort_overlap", "logic_abort_unknown", "abort_overlap", "flow_route", "flow_setup_slow",
