@@ -6,8 +6,9 @@ import sys
 from schgen import Sheet
 
 P = dict(
-    # bias finger and length, three fingers for the 5 uA unit and 16 for I_B
-    bias_fw=5.33, bias_l=2, unit_nf=3, source_nf=16,
+    # bias finger and length, three fingers for the 5 uA unit and 16 for I_B;
+    # the cascodes take wider fingers at the same current density
+    bias_fw=5.33, bias_l=2, unit_nf=3, source_nf=16, cascode_nf=6,
     # Z mirror pairs, their lvt cascodes, level shifts and Z capacitors
     wil_w=64, wil_nf=4, wil_l=4, wcas_w=80, wcas_nf=8, wcas_l=1,
     ls_w=64, ls_nf=8, ls_l=1, lsb_w=8, lsb_nf=1, lsb_l=1, cz_w=32, cz_l=32, cl_w=50, cl_l=50,
@@ -26,7 +27,7 @@ fw, bl, un, sn = P["bias_fw"], P["bias_l"], P["unit_nf"], P["source_nf"]
 s.text(0, -300, "Bias")
 s.fet("pfet_01v8_lvt", "MPD", 0, -150, fw * un, bl, un, D="pd", G="pg", S="vdd", B="vdd",
       note="5 uA unit, W/L 8, three fingers so that I_B keeps its finger width")
-s.fet("pfet_01v8_lvt", "MPDC", 0, 150, fw * un, bl, un, D="pg", G="ibp", S="pd", B="vdd",
+s.fet("pfet_01v8_lvt", "MPDC", 0, 150, fw * un, bl, 1, D="pg", G="ibp", S="pd", B="vdd",
       note="cascode unit")
 s.res("res_high_po_0p35", "RP1", 0, 450, P["rp1_l"], P="pg", M="pm", B="vss",
       note="first drop, turnaround cascode gates")
@@ -41,7 +42,7 @@ s.text(600, -300, "Cascode sources I_B")
 for tag, znet, x in [("P", "zp", 600), ("N", "zn", 900)]:
     s.fet("pfet_01v8_lvt", f"MPS{tag}", x, -150, fw * sn, bl, sn, D=f"s{tag.lower()}", G="pg", S="vdd", B="vdd",
           note="16/3 of the unit, 26.7 uA, about 3 uA over the largest Z swing at ff_cold")
-    s.fet("pfet_01v8_lvt", f"MPS{tag}C", x, 150, fw * sn, bl, sn, D=znet, G="ibp", S=f"s{tag.lower()}", B="vdd",
+    s.fet("pfet_01v8_lvt", f"MPS{tag}C", x, 150, fw * sn, bl, P["cascode_nf"], D=znet, G="ibp", S=f"s{tag.lower()}", B="vdd",
           note="cascode at the unit's current density")
 
 # level-shifted cascode mirrors, one for each Z node

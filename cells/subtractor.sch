@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l3 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {5 uA unit, W/L 8, three fingers so that I_B keeps its finger width} 60 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=MPDC L=2 W=15.99 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=MPDC L=2 W=15.99 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l5 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l6 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l7 sig_type=std_logic lab=pg}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 580 -150 0 0 {name=l23 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l24 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l25 sig_type=std_logic lab=vdd}
 T {16/3 of the unit, 26.7 uA, about 3 uA over the largest Z swing at ff_cold} 660 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 150 0 0 {name=MPSPC L=2 W=85.28 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 150 0 0 {name=MPSPC L=2 W=85.28 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 120 0 1 {name=l26 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l27 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 620 180 0 1 {name=l28 sig_type=std_logic lab=zp}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 880 -150 0 0 {name=l31 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 920 -120 0 1 {name=l32 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l33 sig_type=std_logic lab=vdd}
 T {16/3 of the unit, 26.7 uA, about 3 uA over the largest Z swing at ff_cold} 960 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 150 0 0 {name=MPSNC L=2 W=85.28 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 150 0 0 {name=MPSNC L=2 W=85.28 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 120 0 1 {name=l34 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 880 150 0 0 {name=l35 sig_type=std_logic lab=ibp}
 C {devices/lab_pin.sym} 920 180 0 1 {name=l36 sig_type=std_logic lab=zn}

@@ -34,9 +34,9 @@ draw::row mirror_cascode {
 # I_B sources and the turnaround
 # ----------------------------------------------------------------------------
 draw::row sources {
-    MPD:3 MPDC:3
+    MPD:3 MPDC:1
     MPSP:8 MPSN:8 MPSN:8 MPSP:8
-    MPSPC:8 MPSNC:8 MPSNC:8 MPSPC:8
+    MPSPC:3 MPSNC:3 MPSNC:3 MPSPC:3
 }
 draw::row turnaround {
     MPT1:4 MPT2:4 MPT2:4 MPT1:4 MPT1:4 MPT2:4 MPT2:4 MPT1:4
