@@ -307,6 +307,16 @@ corner named.
    commit 8963e6c). C10 of 26 um alone gave 50.3 degrees in common mode at
    ff_cold.
 
+1.41  Power over its limit on mismatch samples
+   The power row ran the nominal sample alone, 10 uW under 0.6 mW. With
+   mismatch the supply current at tt moves by sigma 3.2 uA, a third of it
+   through the I_B reference MPD, whose error all four I_B branches copy
+   (the sources at Z+ and Z- and both sides of the turnaround). A code that
+   steers units into Z+ adds about 2.2 uW a step through the turnaround. I_B
+   is now 16/3 of the 5 uA unit, 26.7 uA, at the finger width of MPD (note
+   1.16), and the power_mismatch row holds 16 samples at tt, each at the
+   code that its search leaves (doc/attempts/power_mismatch-1.rst and -2).
+
 2  Crossings of the ranges
 --------------------------
 

@@ -430,6 +430,12 @@ The table lists its cases and what covers each.
        transients, and a 10 ns ceiling outside the comparator's windows,
        each with its figures unchanged (design notes, 8.3).
      - the CI time in the README, from a clean clone
+   * - L20
+     - Power after calibration reached 0.602 mW on one of 16 mismatch samples
+       at tt; the power row held the nominal sample alone.
+     - power limit missed
+     - I_B from 30 to 26.7 uA.
+     - power_mismatch row
 
 7  Checked and not taken
 ------------------------
