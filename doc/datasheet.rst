@@ -163,6 +163,13 @@ extraction (capacitance only) in every bench of the amplifier and the other
 leaves from their schematics, and the model rows compare the model with
 those transistors.
 
+gain_100k and bw_3db are small-signal figures at zero differential input.
+Toward the ends of the ±40 mV input range both are lower, most at
+ff_hot_low. offset_raw, the input-referred offset before calibration, is
+printed and gates nothing. The 32 whole-circuit runs spread less than the
+model's copies, whose sigma is 1.84 to 1.92 mV, so offsets of several
+millivolts before calibration are to be expected.
+
 .. include:: characteristics.rst
 
 The curves below come from `make plots` on commit 8963e6c, with the core
@@ -180,7 +187,7 @@ samples of each corner. Without mismatch it is above 140 dB, so the samples
 set it. Thirty samples at each corner of the row give a common-mode
 gain whose mean plus 3 sigma is 70.0 dB of CMRR at ss_cold, the worst
 corner, and 70.9 to 71.2 dB at tt, ss_hot and ff_cold (design notes, note
-8.2, extracted core, commit 8963e6c).
+8.2, extracted core, commit 0503a8f).
 
 .. image:: figures/cmrr.png
 
@@ -249,22 +256,24 @@ and the LSB between 0.6 and 1.0 mV.
      - LSB (mV)
      - Span (mV)
    * - tt
-     - 0.611 to 0.636
-     - 19.24 or more
+     - 0.622 to 0.630
+     - 19.58 or more
    * - ss_cold
-     - 0.612 to 0.639
-     - 19.26 or more
+     - 0.623 to 0.633
+     - 19.60 or more
    * - ss_hot
-     - 0.612 to 0.635
-     - 19.27 or more
+     - 0.622 to 0.629
+     - 19.58 or more
    * - ff_cold
-     - 0.611 to 0.636
-     - 19.23 or more
+     - 0.622 to 0.631
+     - 19.60 or more
 
 An offset past the span ends the search at full scale toward the null. With
 30 mV of either sign planted after the input short at tt, the code was
 ±31.5 and done rose 11.50 us after reset release. The power after
-calibration is 0.590 mW at tt in the same run.
+calibration is 0.566 mW at tt for the nominal sample in the same run, and
+0.556 to 0.582 mW over 16 mismatch samples at tt, each at the code that its
+own search leaves (power_mismatch row).
 
 An abort by rst_n at any point clears zero and isolated from the same
 reset, and conn is taken as neither isolated nor zero, so the series
@@ -282,7 +291,7 @@ the four gate voltages (abort_overlap row).
 ----------------
 
 The Python model takes its parameters from block benches at each corner and
-agrees with the transistors on gain within 0.0006% (model_gain row of the
+agrees with the transistors on gain within 0.0007% (model_gain row of the
 run of section 5). Its calibration yield rests on mismatch spreads that the
 model bench measures at the same corner, on 30 copies of each block (README,
 section 7). `make yield` on commit 8963e6c, with the core extracted and the
@@ -357,8 +366,8 @@ and its own row on the extraction.
      - 116,938
      - 7,556
    * - subtractor
-     - 46,777
-     - 2,788
+     - 46,775
+     - 2,953
    * - gain_res
      - 2,441
      - 82
@@ -375,8 +384,9 @@ The pictures below show the three cells.
 ---------
 
 signoff/pending lists the one open item, the noise goal, which is a stretch
-row and gates nothing. Every locked row is met; power (10 uW under its
-limit), the trim LSB (0.611 mV against 0.6 mV) and the CMRR at 3 sigma at
-ss_cold are met with little margin. The later work of the specification (a
+row and gates nothing. Every locked row and every row of the project's own
+is met; the trim LSB (0.622 mV against 0.6 mV) and the CMRR at 3 sigma at
+ss_cold are met with little margin, and power after calibration with 18 uW
+on the worst of 16 mismatch samples. The later work of the specification (a
 second gain range and chopping of the input pairs) is not part of this
 release.

@@ -1057,7 +1057,8 @@ source.
    the worst 25 mV step over 0.7 to 1.1 V, over the differential gain, in
    uV/V; 70 dB is 316 uV/V. Thirty samples at each corner of the row
    (`signoff sim signoff/tinyshunt.toml cmrr --corner C --samples 30`,
-   extracted core, commit 8963e6c) gave:
+   extracted core, commit 0503a8f) gave the table below, within 0.2 uV/V
+   of commit 8963e6c in every mean and sigma:
 
    .. list-table::
       :header-rows: 1
@@ -1069,27 +1070,27 @@ source.
         - Worst sample (dB)
         - Mean ± 3 sigma (dB)
       * - tt
-        - +15.2
+        - +15.1
         - 86.3
         - 68.7 to 116.0
         - 72.4
         - 71.2
       * - ss_cold
-        - +12.3
+        - +12.1
         - 101.1
         - 80.5 to 135.9
         - 71.6
         - 70.0
       * - ss_hot
-        - +17.8
-        - 87.2
-        - 69.4 to 117.2
-        - 72.7
+        - +17.7
+        - 87.4
+        - 69.6 to 117.5
+        - 72.8
         - 71.1
       * - ff_cold
-        - +15.6
-        - 89.4
-        - 71.2 to 120.2
+        - +15.5
+        - 89.3
+        - 71.1 to 120.1
         - 72.6
         - 70.9
 

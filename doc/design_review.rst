@@ -436,6 +436,13 @@ The table lists its cases and what covers each.
      - power limit missed
      - I_B from 30 to 26.7 uA.
      - power_mismatch row
+   * - L21
+     - gain_100k and bw_3db were printed without their input level, and
+       offset_raw's 32 runs read as the whole offset before trim.
+     - documents mislead
+     - Both stated: zero differential input; the model's 1.84 to 1.92 mV
+       sigma.
+     - README and datasheet, section 5
 
 7  Checked and not taken
 ------------------------

@@ -101,7 +101,7 @@ section 5.
 | Cell | Area (um²) | Extracted wiring (fF) | Own row | Worst figure |
 |---|---|---|---|---|
 | fdccii | 116,938 | 7,556 | copy_error, at most 2.8% | 0.734%, ss_cold, sample 10 |
-| subtractor | 46,777 | 2,788 | sub_gain_error, within ±1.8% | -1.012%, ss_cold, sample 9 |
+| subtractor | 46,775 | 2,953 | sub_gain_error, within ±1.8% | -0.669%, ss_cold, sample 6 |
 | gain_res | 2,441 | 82 | gain_res_ratio, within ±1% | -0.467%, ff_cold, sample 6 |
 
 The RX path holds 0.425 ohm of strap metal, counted by layout/gain_res.tcl
@@ -111,92 +111,107 @@ doc/figures.
 ## 5 Results
 
 The table gives the worst figure of every row over its corners, common-mode
-points and mismatch samples, from one whole `signoff run` of commit fe69c5e
-on a clean clone with an empty HOME (`bash .ci/run`, 25 min 22 s on 8 cores,
-every configuration `SIGNOFF PASS`). Its circuits and benches are those of
-commit 8963e6c, whose own clean-clone run printed the same values in every
-row; the commits after fe69c5e change documents and the conveyor's device
-notes only, and its netlist is unchanged. fdccii, subtractor and gain_res are
-simulated from their extraction (capacitance only) and the other leaves from
-their schematics, which the sign-off reports as "met on the schematic". The
-schematic column comes from `signoff sim` of the ac, cmrr and psrr benches
-with `--schematic` on commit 8963e6c. doc/datasheet.rst, section 5, gives
-min, typ and max.
+points and mismatch samples, from one whole `signoff run` of commit 0503a8f
+on a clean clone with an empty HOME (`bash .ci/run`, 35 min 10 s on 8 cores,
+every configuration `SIGNOFF PASS`). The commits after it change documents
+only. fdccii, subtractor and gain_res are simulated from their extraction
+(capacitance only) and the other leaves from their schematics, which the
+sign-off reports as "met on the schematic". The schematic column comes from
+`signoff sim` of the ac, cmrr and psrr benches with `--schematic` in the
+same clone after that run. doc/datasheet.rst, section 5, gives min, typ and
+max.
 
 | Row | Limit | Worst, extracted | Worst, schematic | Where (extracted) | Margin |
 |---|---|---|---|---|---|
-| gain_100k | 9.7 to 10.3 V/V | 9.876 V/V | 9.899 V/V | ss_cold, vcm 0.7 V, sample 2 | 0.18 V/V |
-| bw_3db | at least 2 MHz | 2.49 MHz | 2.91 MHz | ff_hot_low, vcm 0.7 V, sample 10 | 0.49 MHz |
-| cmrr_dc | at least 70 dB | 72.8 dB | 76.1 dB | ss_cold, sample 4 | 2.8 dB |
-| psrr_1m | at least 30 dB | 46.5 dB | 48.9 dB | ff_hot_low, vcm 0.7 V, sample 4 | 16.5 dB |
+| gain_100k | 9.7 to 10.3 V/V | 9.871 V/V | 9.898 V/V | ss_cold, vcm 0.7 V, sample 7 | 0.17 V/V |
+| bw_3db | at least 2 MHz | 2.49 MHz | 2.90 MHz | ff_hot_low, vcm 0.7 V, sample 10 | 0.49 MHz |
+| cmrr_dc | at least 70 dB | 72.8 dB | 76.0 dB | ss_cold, sample 4 | 2.8 dB |
+| psrr_1m | at least 30 dB | 46.4 dB | 48.7 dB | ff_hot_low, vcm 0.7 V, sample 4 | 16.4 dB |
 
 cmrr_dc holds 10 samples at each corner. Thirty samples at each corner put
 the common-mode gain at 3 sigma about the mean at 70.0 dB at ss_cold, the
 worst corner, and 70.9 to 71.2 dB at the others (doc/design_notes.rst,
-note 8.2).
+note 8.2, extracted core, commit 0503a8f).
+
+gain_100k and bw_3db are small-signal figures at zero differential input.
+Toward the ends of the ±40 mV input range both are lower, most at
+ff_hot_low.
 
 The other rows of the same run are listed below, every one on the extracted
 core unless the source says otherwise.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| offset_cal | within ±1.5 mV | +0.394 mV | ss_hot, vcm 1.1 V, sample 2 | extracted core |
+| offset_cal | within ±1.5 mV | -0.312 mV | ss_cold, vcm 1.1 V, sample 4 | extracted core |
 | cal_time | at most 16 us | 11.50 us | every corner | extracted core |
-| power | at most 0.6 mW | 0.590 mW | tt | extracted core |
-| function_tt | 9.7 to 10.3 V/V | 9.964 V/V | tt | extracted core |
-| function_corners | 9.7 to 10.3 V/V | 9.937 V/V | ss_cold, vcm 0.7 V | extracted core |
+| power | at most 0.6 mW | 0.566 mW | tt | extracted core |
+| power_mismatch | at most 0.6 mW | 0.582 mW | tt, sample 9 of 16, at the code its search leaves | extracted core |
+| function_tt | 9.7 to 10.3 V/V | 9.966 V/V | tt | extracted core |
+| function_corners | 9.7 to 10.3 V/V | 9.939 V/V | ss_cold, vcm 0.7 V | extracted core |
 | loop_pm | at least 45 deg | 50.7 deg | ss_cold, vcm 1.1 V | extracted core |
-| z_mirror_pm | at least 45 deg | 58.1 deg | ff_cold, vcm 0.7 V, -40 mV | extracted core |
+| z_mirror_pm | at least 45 deg | 57.9 deg | ff_cold, vcm 0.7 V, -40 mV | extracted core |
 | dacref_pm | at least 45 deg | 64.3 deg | ff_cold | schematic |
 | startup | at most 10 us | 5.14 us | ss_hot | extracted core |
 | dacref_start | at most 10 us | 0.74 us | ss_cold | schematic |
 | comparator_offset | within ±3 mV at out | +1.22 mV | ff_cold, sample 4 | schematic |
 | abort_overlap | 0 ps | 0 ps | tt and ss_cold | extracted core |
-| trim_span_pos, trim_span_neg | at least 19 mV | 19.23 mV | ff_cold, sample 1 | extracted core |
-| trim_lsb_pos, trim_lsb_neg | 0.6 to 1.0 mV | 0.611 to 0.639 mV | lowest at ff_cold, sample 1 | extracted core |
+| trim_span_pos, trim_span_neg | at least 19 mV | 19.58 mV | ss_hot, sample 4 | extracted core |
+| trim_lsb_pos, trim_lsb_neg | 0.6 to 1.0 mV | 0.622 to 0.633 mV | lowest at ss_hot, sample 4 | extracted core |
 | past_span_code_pos, past_span_code_neg | 31.5 toward the null | 31.5 | tt, ±30 mV planted | extracted core |
 | past_span_done_pos, past_span_done_neg | at most 16 us | 11.50 us | tt | extracted core |
-| model_gain | at most 1% | 0.0006% | ss_hot | model against transistors |
+| model_gain | at most 1% | 0.0007% | ss_hot | model against transistors |
 | logic_bench, logic_reset | 0 | 0 | Icarus | RTL |
 | logic_abort_overlap, logic_abort_unknown | 0 | 0 | Icarus | RTL and gate netlist |
 | flow_route | 0 violations | 0 | sky130hd | routed netlist |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 46.99 ns, 0.824 ns | slow, 5% derate | routed netlist |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 48.86 ns, 0.100 ns | fast, 5% derate | routed netlist |
-| offset_raw | printed | -0.41 to +1.26 mV | 32 runs | extracted core |
+| offset_raw | printed | -0.65 to +1.69 mV | 32 runs | extracted core |
 | cmrr_dc_stretch | at least 90 dB (goal) | 72.8 dB, missed | ss_cold, sample 4 | extracted core |
-| noise_in | at most 30 uV (goal) | 40.8 uV, missed | tt, estimated from .noise | extracted core |
+| noise_in | at most 30 uV (goal) | 40.7 uV, missed | tt, estimated from .noise | extracted core |
+
+offset_raw, the input-referred offset before calibration, is printed and
+gates nothing. The 32 whole-circuit runs spread less than the model's
+copies, whose sigma is 1.84 to 1.92 mV, so offsets of several millivolts
+before calibration are to be expected.
 
 The drawn blocks' own rows in the same run were copy_error 0.734%
-(ss_cold, sample 10, limit 2.8%), sub_gain_error -1.012% (ss_cold,
-sample 9, limit ±1.8%) and gain_res_ratio -0.467% (ff_cold, sample 6,
+(ss_cold, sample 10, limit 2.8%), sub_gain_error -0.669% (ss_cold,
+sample 6, limit ±1.8%) and gain_res_ratio -0.467% (ff_cold, sample 6,
 limit ±1%), each on its extraction with DRC and LVS clean. The areas are
-116,938 um² (fdccii), 46,777 um² (subtractor) and 2,441 um² (gain_res), from
-their LVS figures, so the drawn core covers 166,156 um². The conveyor grew
+116,938 um² (fdccii), 46,775 um² (subtractor) and 2,441 um² (gain_res), from
+their LVS figures, so the drawn core covers 166,154 um². The conveyor grew
 from 71,477 um² with its longer fold sources (doc/design_notes.rst, note
 1.39).
 
-Three figures sit close to their limits: power at 10 uW under its 0.6 mW,
-since the conveyor's new diode lines draw about 8.5 uA; the trim LSB at
-0.611 mV against 0.6 mV; and the 3 sigma CMRR estimate at ss_cold. Each is
-met in this run.
+Two figures sit close to their limits: the trim LSB at 0.622 mV against
+0.6 mV, and the 3 sigma CMRR estimate at ss_cold. Power after calibration
+reads 0.556 to 0.582 mW over the 16 samples of power_mismatch, each at the
+code that its own search leaves, so the worst sample is 18 uW under the
+limit (doc/design_notes.rst, note 1.41).
 
 All five planted faults were caught in that run. The series PMOS gates on
 the wrong control left function_tt without a gain, the decimal slip on the
-RT units of the DAC reference failed power (0.808 mW), a fifth finger on
-the output device of the Z- mirror pair failed gain_100k (11.31 V/V) here
+RT units of the DAC reference failed power (0.784 mW), a fifth finger on
+the output device of the Z- mirror pair failed gain_100k (11.30 V/V) here
 and LVS in the subtractor's own run, an inverted sign bit failed logic_bench,
 and conn taken from the isolated flop alone failed logic_abort_overlap.
 
-The run took 25 min 22 s on 8 cores, with one single-core nominal run
-beside it in its first minutes: 1,114 s for the spec stage and 318 s for the
-fault stage. The rows, corners,
-samples and points are those of the run of commit 6d7d196 (47 min 16 s,
-spec stage 2,419 s, fault stage 344 s), with abort_overlap and the fifth
-corner, ff_hot_low, added; the benches run on KLU and the whole-circuit
-transients with Gear and a 20 ns step ceiling between strobe windows, each
-with its figures unchanged (doc/design_notes.rst, note 8.3). The whole
-bench's 41 runs took a median of 81 s each and the cmrr bench's 40
-runs 47 s, under the 8-way load of the run.
+The run took 35 min 10 s on 8 cores, 1,559 s for the spec stage and 421 s
+for the fault stage, which is over the 30 minutes that CI aims at. The rows,
+corners, samples and points are those of the run of commit 6d7d196
+(47 min 16 s, spec stage 2,419 s, fault stage 344 s), with abort_overlap,
+the fifth corner, ff_hot_low, and power_mismatch added; the benches run on
+KLU and the whole-circuit transients with Gear and a 20 ns step ceiling
+between strobe windows, each with its figures unchanged
+(doc/design_notes.rst, note 8.3). By the times of their files, the whole
+bench's 41 runs took a median of 113 s each, the cmrr bench's 40 runs 71 s
+and power_cal's 16 runs 21 s (353 s in all, about 3% of the stage's
+simulation time), under the 8-way load of the run. The clean-clone run of
+commit fe69c5e took 25 min 22 s (spec stage 1,114 s, whole-bench median
+81 s) on the machine of its day. Run side by side on this machine, alone at
+tt, the whole bench took 130.5 s on commit fe69c5e and 130.7 s on commit
+0503a8f, so the lower I_B did not lengthen it, and most of the longer run
+is the slower machine.
 
 ## 6 Building and testing
 
@@ -306,9 +321,10 @@ section 7.6, tables those of an earlier run against the plan.
 ## 8 Open items
 
 signoff/pending holds the one open item, the noise goal, a stretch row that
-gates nothing (40.8 uV against 30 uV, one attempt in doc/attempts). Every
-locked row is met. Three are met with little margin, as section 5 gives:
-power, the trim LSB and the CMRR at 3 sigma at ss_cold. The next step for
+gates nothing (40.7 uV against 30 uV, one attempt in doc/attempts). Every
+locked row and every row of the project's own is met. Two are met with
+little margin, as section 5 gives: the trim LSB and the CMRR at 3 sigma at
+ss_cold. The next step for
 the CMRR is an isolated p-well for each input pair with its body on its
 tail, which the split puts at about 75 dB at 3 sigma
 (doc/attempts/cmrr_dc-5.rst) and which needs deep n-well in the drawn
