@@ -87,7 +87,9 @@ end
 
 * That code, the half unit on and the amplifier reconnected with the
 * comparator off, as after done. The supply current comes from a transient
-* that starts at its operating point.
+* that starts at its operating point; the bias reference current is
+* counted as drawn from vdd, and the offsets are referred to the input
+* through the nominal gain of 10.
 alter @vhalf[dc] = $rail_value
 alter @vzero[dc] = 0
 alter @vconn[dc] = $rail_value
@@ -97,7 +99,7 @@ let error_out = v(out) - v(vref)
 meas tran supply_current avg i(vsupply) from=1u to=2u
 meas tran vdd_level avg v(vdd) from=1u to=2u
 meas tran error_after avg error_out from=1u to=2u
-let power_mw = (-supply_current + 10e-6) * vdd_level * 1e3
+let power_mw = (-supply_current + @ibias[dc]) * vdd_level * 1e3
 let supply_ua = -supply_current * 1e6
 let offset_after_mv = error_after * 100
 let offset_code0_mv = $error_value * 100

@@ -98,9 +98,10 @@ let gain_measured = (high_out - low_out) / 0.08
 let offset_before_mv = raw_out / gain_measured * 1e3
 let offset_after_mv = zero_out / gain_measured * 1e3
 
-* power over 2 us of zero input after done
+* power over 2 us of zero input after done, the bias reference current
+* counted as drawn from vdd
 meas tran supply_current avg i(vsupply) from=21.5u to=23.5u
-let power_mw = (-supply_current + 10e-6) * v(vdd)[length(v(vdd)) - 1] * 1e3
+let power_mw = (-supply_current + @ibias[dc]) * v(vdd)[length(v(vdd)) - 1] * 1e3
 
 * final code
 meas tran final_trim5 find v(trim5) at=28.4u
