@@ -352,7 +352,10 @@ corner.
 ---------
 
 fdccii, subtractor and gain_res are drawn by Magic Tcl scripts from the
-kit's generators. The table gives their sizes from the run of section 5,
+kit's generators. fdccii and subtractor go through a shared script that
+reads their sizes and nets from the schematic netlist and assigns channel
+tracks, and their matched rows have no end dummies; both are still to be
+redrawn device by device. The table gives their sizes from the run of section 5,
 where each passed DRC in the kit's KLayout deck and in Magic's rules, LVS
 and its own row on the extraction.
 
@@ -383,8 +386,10 @@ The pictures below show the three cells.
 9  Status
 ---------
 
-signoff/pending lists the one open item, the noise goal, which is a stretch
-row and gates nothing. Every locked row and every row of the project's own
+signoff/pending lists three open items: the noise goal, which is a stretch
+row and gates nothing, and the redrawing of fdccii and subtractor as scripts
+of their own with end dummies on their matched rows (section 8). Every
+locked row and every row of the project's own
 is met; the trim LSB (0.622 mV against 0.6 mV) and the CMRR at 3 sigma at
 ss_cold are met with little margin, and power after calibration with 18 uW
 on the worst of 16 mismatch samples. The later work of the specification (a

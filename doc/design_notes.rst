@@ -312,7 +312,12 @@ corner named.
    mismatch the supply current at tt moves by sigma 3.2 uA, a third of it
    through the I_B reference MPD, whose error all four I_B branches copy
    (the sources at Z+ and Z- and both sides of the turnaround). A code that
-   steers units into Z+ adds about 2.2 uW a step through the turnaround. I_B
+   steers units into Z+ adds about 2.2 uW a step through the turnaround. A
+   first fix also halved the conveyor's psource and preturn diode lines with
+   their fingers kept, which left MB16 and MB18 at 2.5 um fingers against
+   the 5 um of MB15; the narrow-width effect starved the fold sources and
+   the buffer return, and 2 of 16 schematic samples latched at 870 uA with
+   both X pull-ups off. Copies keep their reference's finger width. I_B
    is now 16/3 of the 5 uA unit, 26.7 uA, at the finger width of MPD (note
    1.16), and the power_mismatch row holds 16 samples at tt, each at the
    code that its search leaves (doc/attempts/power_mismatch-1.rst and -2).

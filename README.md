@@ -320,8 +320,14 @@ section 7.6, tables those of an earlier run against the plan.
 
 ## 8 Open items
 
-signoff/pending holds the one open item, the noise goal, a stretch row that
-gates nothing (40.7 uV against 30 uV, one attempt in doc/attempts). Every
+signoff/pending holds three open items. The noise goal is a stretch row
+that gates nothing (40.7 uV against 30 uV, one attempt in doc/attempts).
+fdccii and subtractor are drawn through the shared layout/lib.tcl, which
+reads sizes and nets from the xschem netlist and assigns the channel tracks
+itself, and their matched rows have no dummies at the ends; each is still
+to be redrawn as a script of its own, as gain_res is, with every device and
+wire at its own coordinates, end dummies and mirrored halves. Their DRC,
+LVS and own rows pass on the present drawing. Every
 locked row and every row of the project's own is met. Two are met with
 little margin, as section 5 gives: the trim LSB and the CMRR at 3 sigma at
 ss_cold. The next step for
