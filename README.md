@@ -112,9 +112,11 @@ doc/figures.
 
 The table gives the worst figure of every row over its corners, common-mode
 points and mismatch samples, from one whole `signoff run` of commit 0503a8f
-on a clean clone with an empty HOME (`bash .ci/run`, 35 min 10 s on 8 cores,
-every configuration `SIGNOFF PASS`). The commits after it change documents
-only. fdccii, subtractor and gain_res are simulated from their extraction
+on a clean clone with an empty HOME (`bash .ci/run`, 35 min 10 s on 8 cores
+with the clone, every configuration `SIGNOFF PASS`). The commits after it
+change documents and the power lines of the whole and power_cal benches,
+which now take the bias reference current from its source rather than from
+a second copy of its value; both printed the same power at tt. fdccii, subtractor and gain_res are simulated from their extraction
 (capacitance only) and the other leaves from their schematics, which the
 sign-off reports as "met on the schematic". The schematic column comes from
 `signoff sim` of the ac, cmrr and psrr benches with `--schematic` in the
